@@ -1,0 +1,102 @@
+Design notes
+============
+
+Each entry records a failure met while designing, its cause and its fix.
+
+Integrator sign
+---------------
+
+The first run of ``int1_settle`` drove x1 negative for a positive input. The
+bottom-plate integrator, which samples on PHI1 against vcmi and transfers on PHI2, is
+non-inverting. The charge from the p-side plates therefore raises the output on the far
+side of the Ci that it reaches, so the p-side plates of Cs1, Cs2a and Cs2b must feed the
+OTA's inverting input (inn), whose Ci faces outp. The switch instances in
+``integ1.spice`` and ``integ2.spice`` now take the summing nodes in that order.
+
+Folded-cascode gain
+-------------------
+
+A plain folded cascode reached only about 45 dB at every corner, because the NMOS
+gm/gds of sg13_lv is below 35 at the 0.26 V drain-source voltage that the 1.08 V stack
+leaves, even at L = 3 um. Each NMOS cascode gate of both OTAs is now driven by a local
+booster: a PMOS follower that shifts the fold node up, into an NMOS common-source stage.
+A booster without the follower held the fold node at 0.32 V at ss_cold, too high for the
+output swing. The follower cancels that drift across corners. The ``vbnc`` bias port is
+now unused in both OTAs.
+
+CMFB phase
+----------
+
+With the switched-capacitor CMFB sensing in PHI2, its kick at the start of integration
+left a slow common-mode tail that leaked into the differential output and stretched the
+settling of the largest step to 22.5 ns. The refresh capacitors now connect to the
+outputs in PHI1, where the kick disturbs the held x1 by 1.5 to 8 mV and re-settles
+within the phase.
+
+Comparator offset from the latch load
+-------------------------------------
+
+The comparator decided wrongly at +-0.5 mV. The NAND latch loaded the two StrongARM
+outputs differently according to its state, which acted as an offset of about 1 mV.
+Matched two-inverter buffers now stand between the StrongARM and the latch.
+
+Floating plates at the operating point
+--------------------------------------
+
+With every switch open, the capacitor plate nodes have no DC path, and the ss_cold
+operating point stopped with "timestep too small". Every simulation now runs with
+``rshunt=1e12``, which leaks 0.3 pA from a 0.3 V node, far below any charge that
+matters in a 62.5 ns cycle.
+
+Operating point with the controller in the loop
+-----------------------------------------------
+
+The whole-circuit benches first started from a DC operating point. It failed, and the
+transient then stopped with "too many analog/event-driven solution alternations" at the
+controller's input bridges. The whole-circuit benches now power up from zero over
+0.2 us and release rst_n afterwards, as the part is used.
+
+Controller clocked twice a cycle
+--------------------------------
+
+An input bridge outputs an unknown state between its thresholds, and d_cosim counted
+0, X, 1 as two rising edges, so the controller ran at twice the rate. The cosimulation
+wrapper maps an unknown input to 0.
+
+vcmi under load
+---------------
+
+vcmi moved 35 mV under the switched load of the summing-node switches, because the
+75 kOhm drop resistor of the replica was in its output path. An NMOS level shift and a
+source follower now drive vcmi, which moves 6 mV.
+
+Start-up device
+---------------
+
+Without the start-up device MS1, the beta multiplier started from leakage in 13 us at
+tt and never at ss_cold. The planted fault ``tests/faults/bias_no_startup.patch`` keeps
+that case, and ``bias_start`` catches it.
+
+Environment variable PDK
+------------------------
+
+The shell's environment sets ``PDK`` to another kit, so xschem read the wrong rc file
+and every kit device came out missing from the netlists. The Makefile sets
+``PDK := ihp-sg13g2`` so that the environment cannot override it.
+
+CPU time of the whole circuit
+-----------------------------
+
+A time step capped at 20 ps cost 7.8 s a cycle in ``int1_settle``. The whole circuit
+takes about 600 time points a cycle whatever the cap, because the clock edges force
+them, at about 6.5 ms a point for its 250 devices at reltol 1e-4. reltol 1e-3 halves
+the CPU time, and the whole-circuit decks use it.
+
+Inductor as a DC path
+---------------------
+
+A 1 GH inductor that let the CMFB node settle in ``ota1_dc`` stalled the first time step
+("timestep too small" on vbp) once ``rshunt`` was set. A 1 GOhm resistor takes its
+place. It is 500 times the switched-capacitor CMFB's own resistance, so it sets only
+the starting level.
+

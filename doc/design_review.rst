@@ -1,0 +1,128 @@
+Design review
+=============
+
+The converter plan was reviewed before any circuit was designed, by reading and by
+arithmetic on the loop equations. Single ngspice operating points of sg13_lv devices
+checked the switch resistance and the thresholds (at L = 0.13 um the threshold is
+0.45 V at tt, 27 C, and 0.54 V NMOS and -0.56 V PMOS at ss, -20 C). A second reading of
+the plan later added two cases (R1 and R2). No limit of the specification was eased.
+
+Each row gives the failing case, its severity, what the plan does about it, and the
+bench or run that covers it. Benches named in ``signoff/incadc.toml`` run in CI. The
+others are make targets, and their results are recorded in the last section.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At ss, -20 C and 1.08 V a mid-rail transmission gate has an NMOS that is off and a
+       PMOS with about 45 mV of overdrive. A calibration multiplexer in series with the
+       input switch doubled the resistance (time constant 1.7 ns against a 1 ns aim).
+     - serious
+     - The calibration switch sits on Cs1's input plate beside the input switch, so one
+       switch is in series with the source. About 3 kOhm with 20 um devices, and a
+       sampling time constant of at most 2.5 ns.
+     - ``sw_res`` at ss_cold, ``adc_fast`` at ss_cold
+   * - 2
+     - Cs2b was cleared in PHI1 and driven to a reference in PHI2, so it pushed 18 fC of
+       one-signed common-mode charge into OTA2's summing node every cycle.
+     - serious
+     - Cs2b's input plates are shorted together in PHI1 and its OTA-side plates go to
+       vcmi. Every input plate keeps a 0.6 V common mode in both phases.
+     - ``int2_cm`` (64 cycles, summing-node common mode), ``adc_fast`` at every corner
+   * - 3
+     - A calibration started by a fixed count could run before the bias had started
+       (64 cycles is 4 us against a 5 us start-up limit).
+     - serious
+     - The controller holds both integrators in reset until the bias cell's ready output
+       has been high for 32 cycles. The reset ties the summing nodes to vcmi.
+     - ``adc_ramp`` (1 us and 100 us supply ramps against a start from DC)
+   * - 4
+     - With the DAC feedthrough, the largest step settled in 25.5 ns at ss_cold with a
+       0.26 mS input pair, and the 60 MHz bandwidth floor gave 28 to 30 ns.
+     - serious
+     - At least 0.40 mS per input device at ss_cold, loop crossover of at least 75 MHz
+       with the real load, 160 uA in OTA1, input pair L at most 0.5 um.
+     - ``int1_settle`` from the largest step at every corner
+   * - 5
+     - During the feedthrough both output stacks of OTA1 leave saturation at 1.08 V.
+     - serious
+     - The recovery is budgeted inside the 25 ns.
+     - ``int1_settle`` at ss_cold
+   * - 6
+     - OTA1's PMOS tail kept 0.09 V at ss_cold with vcmi at 0.3 V.
+     - serious
+     - vcmi is a replica level from the bias cell (about 0.2 V at ss_cold) that leaves the
+       tail about 0.2 V.
+     - ``ota1_dc`` and ``ota1_loop`` print ``tail_vds_v``
+   * - 7
+     - An over-range input clipped the integrators and left common-mode charge that a
+       differential reset would keep into the next conversion.
+     - serious
+     - The reset ties both summing nodes to vcmi. After 16 equal decisions the conversion
+       gives full scale.
+     - ``adc_overrange`` (+0.7 V then 0 V, against 0 V then 0 V)
+   * - 8
+     - The CPU budget of the whole-circuit runs had no margin.
+     - serious
+     - At most 2.5 s a clock cycle for the whole circuit at typical on one thread. The
+       start-up wait follows ready instead of a fixed count. Extraction is capacitance
+       only, and only measured nodes are saved.
+     - ``adc_timing`` (20 cycles), CPU times in the README
+   * - 9
+     - Inputs from +0.54 to +0.67 V gave plausible codes below full scale.
+     - minor
+     - The over-range stop forces +2047 or -2048.
+     - Controller testbench (``make ctrl-sim``)
+   * - 10
+     - The calibration level was vcmo (VDD/2, 0.54 to 0.66 V), not the input common mode.
+     - minor
+     - vcm is the midpoint of VREFP and VREFN through a high-value rppd divider in sw1.
+     - ``adc_fast`` at ss_cold and ff_hot
+   * - 11
+     - The gain was said to be set by the reference whatever the capacitor ratios, but
+       the decoder's r is Cs2b Ci1 / (Cs1 Cs2a), and a 1.4% error in r moves the fast-mode
+       code at +0.3 V by a whole bin.
+     - minor
+     - Both integrators are built from unit capacitors (125 fF and 20 fF), so r = 2.4 by
+       count. The model takes k1, k2 and r from a charge-transfer bench.
+     - ``agree`` row (model against transistors), not built yet
+   * - 12
+     - The settling budget mixed the OTA's bandwidth with the loop crossover.
+     - minor
+     - Restated as the loop crossover with worst-case capacitors.
+     - ``ota1_loop`` prints ``ugf_mhz``, ``int1_settle`` at ss_cold
+   * - R1
+     - The over-range stop ended a conversion early, so the next conversion started
+       early and later codes mixed two neighbouring inputs (an input of 0.1 V after
+       0.55 V read 36 LSB high).
+     - serious
+     - After 16 equal decisions the result is full scale and the integrators stay in
+       reset, but the cycle counter runs on, so valid keeps its 260-cycle (fast mode:
+       36-cycle) spacing.
+     - Controller testbench checks the spacing of valid after an over-range conversion
+   * - R2
+     - The settling band was 0.1% of the 0.525 V step on Cs1, eight times the step at
+       the integrator output, so a 50 MHz crossover passed a row it should fail.
+     - serious
+     - The band is 0.1% of the largest output change: 131 uV differential around the
+       final value, in both phases. The 0.525 V step is the stimulus only.
+     - ``int1_settle``
+
+The loop as built was also traced against the difference equations (signs, delays, and
+which x1 the second integrator samples), and the decoder D = y2 + 1.4 y1 and the ideal
+loop figures of the plan were recomputed. A zero input stays at code 0 whichever way the
+comparator breaks the exact ties of x2 at cycles 4, 8 and so on. The controller samples v
+at the falling edge of PHI2 with about 2 ns of hold. kT/C noise came to 20 to 21 uV and
+OTA1 noise to 13 to 15 uV.
+
+Recorded runs
+-------------
+
+Results of the make targets are added here as they are run.
