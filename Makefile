@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists sim test pytest signoff sweeps clean
+.PHONY: all netlists sim test pytest signoff sweeps sweep-overrange sweep-ramp sweep-timing clean
 
 all: netlists rtl
 
@@ -40,6 +40,22 @@ signoff: all
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
 	done; exit $$status
+
+# long records outside CI, one bench at typical each
+SWEEP := signoff sim sweeps/sweeps.toml --corner tt --samples 0
+
+sweeps: sweep-overrange sweep-ramp sweep-timing
+
+sweep-overrange: all
+	$(SWEEP) adc_overrange --out build/sweeps/overrange
+
+sweep-ramp: all
+	$(SWEEP) adc_ramp --at tramp=1e-6,1e-4 --out build/sweeps/ramp
+
+sweep-timing: all
+	@start=$$(date +%s.%N); $(SWEEP) adc_timing --out build/sweeps/timing; \
+	  end=$$(date +%s.%N); \
+	  echo "$$start $$end" | awk '{printf "adc_timing: %.1f s for 24 cycles, %.2f s a cycle\n", $$2 - $$1, ($$2 - $$1) / 24}'
 
 clean:
 	rm -rf build

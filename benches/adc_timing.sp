@@ -26,7 +26,6 @@ xdut VDD 0 INP INN VREFP VREFN PHI1 PHI2 rsi cali frci v ready cclk incadc
 
 .control
 run
-rusage totaltime
 meas tran vmean avg v(v) from=0.25u to=1.5u
 .endc
 .end

@@ -183,7 +183,7 @@ while k < 9
   let want[2] = 1 - calpat[k - 1]
   let want[3] = calpat[k - 1]
   let want[4] = rspat[k - 1]
-  let want[5] = frpat[k - 1]
+  let want[5] = frpat[k - 1] + rspat[k - 1] - frpat[k - 1] * rspat[k - 1]
   let got = vector(6)
   let got[0] = sdp
   let got[1] = sdn

@@ -400,12 +400,24 @@ C {lab_pin.sym} 1420 1400 0 0 {name=l242 sig_type=std_logic lab=frci}
 C {lab_pin.sym} 1460 1430 0 0 {name=l243 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1460 1400 0 0 {name=l244 sig_type=std_logic lab=VSS}
 T {logic load only, minimum inverter} 1400 1460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1400 0 0 {name=MPFRB l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 1400 0 0 {name=MPFRB l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1720 1430 0 0 {name=l245 sig_type=std_logic lab=frcb}
 C {lab_pin.sym} 1680 1400 0 0 {name=l246 sig_type=std_logic lab=frci}
-C {lab_pin.sym} 1720 1370 0 0 {name=l247 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1720 1370 0 0 {name=l247 sig_type=std_logic lab=frcm}
 C {lab_pin.sym} 1720 1400 0 0 {name=l248 sig_type=std_logic lab=VDD}
-T {logic load only, minimum inverter} 1660 1460 0 0 0.2 0.2 {}
+T {NOR stack, twice the inverter width} 1660 1460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 1400 0 0 {name=MNFRR l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2520 1370 0 0 {name=l257 sig_type=std_logic lab=frcb}
+C {lab_pin.sym} 2480 1400 0 0 {name=l258 sig_type=std_logic lab=rsi}
+C {lab_pin.sym} 2520 1430 0 0 {name=l259 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2520 1400 0 0 {name=l260 sig_type=std_logic lab=VSS}
+T {forces the comparator through reset too} 2440 1460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2760 1400 0 0 {name=MPFRR l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2780 1430 0 0 {name=l261 sig_type=std_logic lab=frcm}
+C {lab_pin.sym} 2740 1400 0 0 {name=l262 sig_type=std_logic lab=rsi}
+C {lab_pin.sym} 2780 1370 0 0 {name=l263 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2780 1400 0 0 {name=l264 sig_type=std_logic lab=VDD}
+T {NOR stack, twice the inverter width} 2720 1460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1960 1400 0 0 {name=MNFR l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1980 1370 0 0 {name=l249 sig_type=std_logic lab=frc}
 C {lab_pin.sym} 1940 1400 0 0 {name=l250 sig_type=std_logic lab=frcb}

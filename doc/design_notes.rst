@@ -100,3 +100,16 @@ A 1 GH inductor that let the CMFB node settle in ``ota1_dc`` stalled the first t
 place. It is 500 times the switched-capacitor CMFB's own resistance, so it sets only
 the starting level.
 
+Comparator running through reset
+--------------------------------
+
+At ss_cold the fast-mode code for zero input came out at -33 after calibration. The
+comparator went on deciding through the reset cycles, so each reset PHI2 drove the DAC
+plates by a decision that depended on the history, and the weak reset switches at
+ss_cold left x2 at +-3.9 mV after each one. The calibration conversion and the later
+conversions therefore started from different states (x2 of -64 against -80 mV after
+cycle 0), and their bitstreams parted at the first tie. The phases cell now forces the
+comparator whenever rsi is high as well as during the controller's forced cycle
+(frc = frci OR rsi), so every conversion starts from the same residue and the
+calibration cancels it.
+

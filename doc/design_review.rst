@@ -5,7 +5,8 @@ The converter plan was reviewed before any circuit was designed, by reading and 
 arithmetic on the loop equations. Single ngspice operating points of sg13_lv devices
 checked the switch resistance and the thresholds (at L = 0.13 um the threshold is
 0.45 V at tt, 27 C, and 0.54 V NMOS and -0.56 V PMOS at ss, -20 C). A second reading of
-the plan later added two cases (R1 and R2). No limit of the specification was eased.
+the plan later added two cases (R1 and R2), and the first whole-circuit runs at the
+corners added a third (R3). No limit of the specification was eased.
 
 Each row gives the failing case, its severity, what the plan does about it, and the
 bench or run that covers it. Benches named in ``signoff/incadc.toml`` run in CI. The
@@ -114,6 +115,15 @@ others are make targets, and their results are recorded in the last section.
      - The band is 0.1% of the largest output change: 131 uV differential around the
        final value, in both phases. The 0.525 V step is the stimulus only.
      - ``int1_settle``
+   * - R3
+     - Found in simulation: the comparator went on deciding through the reset cycles,
+       so the DAC plates moved by a history-dependent decision and each conversion
+       started from another residue (x2 of +-3.9 mV at ss_cold). The calibration
+       conversion then differed from a zero-input conversion by 33 codes.
+     - serious
+     - The phases cell forces the comparator while rsi is high, as well as in the first
+       integration cycle, so every conversion starts from the same state.
+     - ``adc_fast`` at ss_cold; ``phases_chk`` checks frc against frci and rsi
 
 The loop as built was also traced against the difference equations (signs, delays, and
 which x1 the second integrator samples), and the decoder D = y2 + 1.4 y1 and the ideal
