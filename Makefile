@@ -27,7 +27,8 @@ build/xschem/%.spice: cells/%.sch
 
 # convert at typical and print the codes
 sim: all
-	signoff sim signoff/incadc.toml adc_fast --corner tt
+	signoff sim signoff/incadc.toml adc_fast --corner tt --samples 0 --out build/sim
+	@cat build/sim/spec/adc_fast/tt/post.log
 
 # tests, then every configuration's sign-off
 test: all pytest signoff

@@ -10,8 +10,8 @@ Whole converter, fast mode, calibrated codes at 0, +0.3 and -0.3 V
 xb VDD cclk v rsi cali valid ready code0 code1 code2 code3 code4 code5 code6 code7 code8
 + code9 code10 code11 adc_bench level0=0 level1=0.3 level2=-0.3 fastlevel=1
 
-* Whole-circuit runs take reltol 1e-3, which halves their CPU time; the block benches keep 1e-4
-.options method=gear reltol=1e-3
+* Whole-circuit runs take reltol 3e-4: 1e-3 stalled at ff_hot, and 1e-4 doubles the CPU time
+.options method=gear reltol=3e-4
 .save v(VDD) v(cclk) v(v) v(rsi) v(cali) v(valid) v(ready) v(xb.xdut.x2p) v(xb.xdut.x2n)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8)
 + v(code9) v(code10) v(code11)

@@ -89,8 +89,10 @@ CPU time of the whole circuit
 
 A time step capped at 20 ps cost 7.8 s a cycle in ``int1_settle``. The whole circuit
 takes about 600 time points a cycle whatever the cap, because the clock edges force
-them, at about 6.5 ms a point for its 250 devices at reltol 1e-4. reltol 1e-3 halves
-the CPU time, and the whole-circuit decks use it.
+them, at about 6.5 ms a point for its 250 devices at reltol 1e-4. reltol 1e-3 halved
+the CPU time and gave the same codes at tt and ss_cold, but at ff_hot the run stopped
+with "timestep too small" in the first cycle of the calibration conversion. The
+whole-circuit decks use reltol 3e-4, which passed at ff_hot with the same codes as tt.
 
 Inductor as a DC path
 ---------------------
@@ -112,4 +114,12 @@ cycle 0), and their bitstreams parted at the first tie. The phases cell now forc
 comparator whenever rsi is high as well as during the controller's forced cycle
 (frc = frci OR rsi), so every conversion starts from the same residue and the
 calibration cancels it.
+
+Decoding a stopped conversion
+-----------------------------
+
+The first over-range run reported two decoding mismatches. The bench's decoder dropped
+the conversion that the over-range stop had cut short, so its codes no longer lined up
+with the controller's. A conversion of 16 or more integration cycles but fewer than N
+now reads full scale with the sign of its last decision, as the controller gives it.
 

@@ -135,4 +135,24 @@ OTA1 noise to 13 to 15 uV.
 Recorded runs
 -------------
 
-Results of the make targets are added here as they are run.
+These runs are make targets outside CI. Each was run once on the schematic at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 50 28
+
+   * - Target
+     - Result
+     - Verdict
+   * - ``make sweep-timing``
+     - 81.8 s for 24 cycles of the analog core (``adc_timing``, no controller), 3.41 s a
+       cycle at reltol 1e-4, with five other ngspice runs sharing the eight cores
+     - misses the 2.5 s budget of finding 8
+   * - ``make sweep-overrange``
+     - Fast mode after calibration: 0 V gives code 0, +0.7 V stops at full scale
+       (2047), and 0 V after it gives 0 again, so the recovery error is 0 codes. The
+       bench's own decoding agrees with the controller's four codes.
+     - holds
+   * - ``make sweep-ramp``
+     - RAMP_RESULT
+     - RAMP_VERDICT

@@ -10,6 +10,7 @@ K1 = 1 / 8
 K2 = 0.4
 R = 2.4
 CODE_BITS = 12
+OVER_RANGE_RUN = 16
 
 
 class RunError(Exception):
@@ -125,14 +126,22 @@ def valid_codes(table):
     return [int(code) for code, valid in zip(table["code"], table["valid"]) if valid]
 
 
+def bench_code(conv, calibration, cycles):
+    """Code of a conversion; one cut short by the over-range stop is full scale"""
+    if conv["cycles"] < cycles:
+        return 2047 if conv["bits"][-1] else -2048
+    return scaled_code(conv["d"] - calibration["d"], cycles)
+
+
 def summarize(table, cycles):
-    found = [conv for conv in conversions(table) if conv["cycles"] == cycles]
-    calibrations = [conv for conv in found if conv["cal"]]
+    # Keep whole conversions and those the over-range stop cut short (16 equal decisions)
+    found = [conv for conv in conversions(table) if OVER_RANGE_RUN <= conv["cycles"] <= cycles]
+    calibrations = [conv for conv in found if conv["cal"] and conv["cycles"] == cycles]
     if not calibrations:
         raise RunError(f"no calibration conversion of {cycles} cycles")
     calibration = calibrations[0]
     later = [conv for conv in found if not conv["cal"] and conv["start"] > calibration["start"]]
-    bench_codes = [scaled_code(conv["d"] - calibration["d"], cycles) for conv in later]
+    bench_codes = [bench_code(conv, calibration, cycles) for conv in later]
     return {
         "calibration": calibration,
         "conversions": later,

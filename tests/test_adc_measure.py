@@ -127,3 +127,16 @@ def test_figures_name_each_code():
     over = adc.figures("overrange", [2, 2047, 5], calibration, 32)
     assert (over["code_over"], over["recovery_codes"]) == (2047, 3)
     assert adc.figures("normal", [1000], calibration, 256)["error_p03"] == -24
+
+
+def test_stopped_conversion_reads_full_scale():
+    print("decoding a run with an over-range stop")
+    cal_bits = ideal_bits(0.0, 32)
+    zero_bits = ideal_bits(0.0, 32)
+    stopped = [1, -1] + [1] * 16
+    waves = cycle_waves([cal_bits, stopped, zero_bits], [True, False, False], [0, 2047, 0])
+    result = adc.summarize(adc.cycle_table(waves, 1.2), 32)
+    assert result["bench_codes"] == [2047, 0]
+    negative = [1, -1, 1] + [-1] * 16
+    waves = cycle_waves([cal_bits, negative], [True, False], [0, -2048])
+    assert adc.summarize(adc.cycle_table(waves, 1.2), 32)["bench_codes"] == [-2048]

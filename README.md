@@ -64,7 +64,36 @@ sampling that stored code holds every offset behind the plate.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic: the xschem netlists of the leaf cells with
+estimated wire loads, the hand-written levels above them, and the controller in d_cosim.
+They were made by `signoff run signoff/incadc.toml` (the CI run), whose full table is
+left in `build/signoff/incadc/spec/table.md`. Nothing is drawn or extracted yet.
+
+| Row | Specification | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| OTA1 DC gain over +-0.3 V output (ota1_dc) | >= 50 dB | GAIN_TT | GAIN_SS | GAIN_FF |
+| First integrator settling, integration phase (int1_settle) | <= 25 ns | SETI_TT | SETI_SS | SETI_FF |
+| First integrator settling, sampling phase (int1_settle) | <= 25 ns | SETS_TT | SETS_SS | SETS_FF |
+| OTA1 differential / common-mode phase margin (ota1_loop) | >= 60 / 45 deg | PM1_TT | PM1_SS | PM1_FF |
+| OTA2 differential / common-mode phase margin (ota2_loop) | >= 60 / 45 deg | PM2_TT | PM2_SS | PM2_FF |
+| Bias start-up after 1 us and 100 us ramps (bias_start) | <= 5 us | START_TT | START_SS | START_FF |
+| Fast mode, calibrated code at 0 V (adc_fast) | -1 to +1 | ZERO_TT | ZERO_SS | ZERO_FF |
+| Fast mode, code at 0 V, two mismatch samples (adc_fast) | -1 to +1 | ZEROMM | | |
+| Fast mode, code at +0.3 V less 1024 (adc_fast) | -32 to +32 | P03_TT | P03_SS | P03_FF |
+| Fast mode, code at -0.3 V plus 1024 (adc_fast) | -32 to +32 | M03_TT | M03_SS | M03_FF |
+| Fast mode, offset before calibration (adc_fast) | reported | OFF_TT | OFF_SS | OFF_FF |
+| Normal mode, code at +0.3 V less 1024 (adc_normal) | -12 to +12 | NORM_TT | | |
+| Analog power at 1.2 V, 16 MHz (adc_normal) | <= 1.0 mW | POWER_TT | | |
+
+The converter's remaining rows (DNL, INL, levels, first-integrator swing, noise, and the
+model's agreement with the transistors) are judged on the behavioural model, which is
+not built yet, and stand in `signoff/pending` with the controller's flow rows and the
+drawn first integrator.
+
+The project's own rows cover the review's findings: the sampling time constant
+(`sw_res`, at most 2.5 ns), comparator decisions at +-0.5 mV (`cmp_dec`), the phase
+generator's gating and gaps (`phases_chk`), and the summing-node common mode of both
+integrators over 64 running cycles (`int2_cm`, within 50 mV of vcmi).
 
 ## Running it
 
