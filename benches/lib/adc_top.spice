@@ -1,7 +1,7 @@
 * Whole-circuit bench core
 
 * Step the input after each valid pulse: a bench-side two-bit counter of valid
-* selects level0, level1, level2 and back to level0. It is stimulus only.
+* selects level0, level1, level2 and then 0 V. It is stimulus only.
 .subckt adc_stim valid INP INN VSS level0=0 level1=0 level2=0
 avalid [valid] [dvalid] stim_in
 atff0 dhigh dvalid dzero dzero q0 q0b stim_tff

@@ -71,19 +71,24 @@ left in `build/signoff/incadc/spec/table.md`. Nothing is drawn or extracted yet.
 
 | Row | Specification | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| OTA1 DC gain over +-0.3 V output (ota1_dc) | >= 50 dB | GAIN_TT | GAIN_SS | GAIN_FF |
-| First integrator settling, integration phase (int1_settle) | <= 25 ns | SETI_TT | SETI_SS | SETI_FF |
-| First integrator settling, sampling phase (int1_settle) | <= 25 ns | SETS_TT | SETS_SS | SETS_FF |
-| OTA1 differential / common-mode phase margin (ota1_loop) | >= 60 / 45 deg | PM1_TT | PM1_SS | PM1_FF |
-| OTA2 differential / common-mode phase margin (ota2_loop) | >= 60 / 45 deg | PM2_TT | PM2_SS | PM2_FF |
-| Bias start-up after 1 us and 100 us ramps (bias_start) | <= 5 us | START_TT | START_SS | START_FF |
-| Fast mode, calibrated code at 0 V (adc_fast) | -1 to +1 | ZERO_TT | ZERO_SS | ZERO_FF |
-| Fast mode, code at 0 V, two mismatch samples (adc_fast) | -1 to +1 | ZEROMM | | |
-| Fast mode, code at +0.3 V less 1024 (adc_fast) | -32 to +32 | P03_TT | P03_SS | P03_FF |
-| Fast mode, code at -0.3 V plus 1024 (adc_fast) | -32 to +32 | M03_TT | M03_SS | M03_FF |
-| Fast mode, offset before calibration (adc_fast) | reported | OFF_TT | OFF_SS | OFF_FF |
-| Normal mode, code at +0.3 V less 1024 (adc_normal) | -12 to +12 | NORM_TT | | |
-| Analog power at 1.2 V, 16 MHz (adc_normal) | <= 1.0 mW | POWER_TT | | |
+| OTA1 DC gain over +-0.3 V output (ota1_dc) | >= 50 dB | 58.5 dB | 58.4 dB | 57.7 dB |
+| First integrator settling, integration phase (int1_settle) | <= 25 ns | 12.3 ns | 21.6 ns | 9.5 ns |
+| First integrator settling, sampling phase (int1_settle) | <= 25 ns | 9.1 ns | 18.3 ns | 6.0 ns |
+| OTA1 differential / common-mode phase margin (ota1_loop) | >= 60 / 45 deg | 90.9 / 96.8 deg | 92.3 / 95.5 deg | 89.1 / 99.7 deg |
+| OTA2 differential / common-mode phase margin (ota2_loop) | >= 60 / 45 deg | 93.5 / 97.8 deg | 95.3 / 96.9 deg | 91.4 / 100.1 deg |
+| Bias start-up after 1 us and 100 us ramps (bias_start) | <= 5 us | 0 us | 0 us | 0 us |
+| Fast mode, calibrated code at 0 V (adc_fast) | -1 to +1 | 0 | 0 | 0 |
+| Fast mode, code at 0 V, two mismatch samples (adc_fast) | -1 to +1 | 0 and 0 | | |
+| Fast mode, code at +0.3 V less 1024 (adc_fast) | -32 to +32 | -10 | -2 | -10 |
+| Fast mode, code at -0.3 V plus 1024 (adc_fast) | -32 to +32 | +10 | -18 | +10 |
+| Fast mode, offset before calibration (adc_fast) | reported | 0 codes | -17 codes | 0 codes |
+| Normal mode, code at +0.3 V less 1024 (adc_normal) | -12 to +12 | 0 | | |
+| Analog power at 1.2 V, 16 MHz (adc_normal) | <= 1.0 mW | 0.364 mW | | |
+| Controller testbench failures, unknown outputs after reset (ctrl_sim, Icarus) | 0, 0 | 0, 0 | | |
+
+In fast mode the ideal loop itself gives 1014 and -1014 at +-0.3 V, because 32 cycles
+resolve only about 4 codes a step of D. The -10 and +10 at tt are therefore the loop's
+quantization, not a circuit error.
 
 The converter's remaining rows (DNL, INL, levels, first-integrator swing, noise, and the
 model's agreement with the transistors) are judged on the behavioural model, which is
@@ -94,6 +99,18 @@ The project's own rows cover the review's findings: the sampling time constant
 (`sw_res`, at most 2.5 ns), comparator decisions at +-0.5 mV (`cmp_dec`), the phase
 generator's gating and gaps (`phases_chk`), and the summing-node common mode of both
 integrators over 64 running cycles (`int2_cm`, within 50 mV of vcmi).
+
+## CPU time
+
+Each run uses one ngspice thread. The plan's budget is 2.5 s a clock cycle for the whole
+circuit at typical, and the analog core alone is over it.
+
+| Run | Cycles | Time | Conditions |
+|---|---|---|---|
+| `adc_timing` (`make sweep-timing`) | 24 | 81.8 s, 3.41 s a cycle | analog core without the controller, reltol 1e-4, five other runs sharing the eight cores |
+| `adc_fast` at one corner (CI run) | about 240 | 15.5 min | reltol 3e-4, every core busy |
+| `adc_normal` at tt (CI run) | about 600 | 36.5 min | reltol 3e-4 |
+| `.ci/run` on a clean clone | | 38.5 min (132 CPU minutes) | eight cores |
 
 ## Running it
 
