@@ -123,3 +123,12 @@ the conversion that the over-range stop had cut short, so its codes no longer li
 with the controller's. A conversion of 16 or more integration cycles but fewer than N
 now reads full scale with the sign of its last decision, as the controller gives it.
 
+Operating points of the core benches
+------------------------------------
+
+In the CI run, ``int1_settle`` and ``int2_cm`` reached their operating points only
+through ngspice's transient fallback, which signoff reports. Both benches hold the
+integrators in reset for 16 cycles before anything is measured, so the bias and the
+common modes have settled by then. Powering these benches up from zero, as the
+whole-circuit benches do, would remove the fallback.
+

@@ -135,7 +135,8 @@ OTA1 noise to 13 to 15 uV.
 Recorded runs
 -------------
 
-These runs are make targets outside CI. Each was run once on the schematic at tt.
+These runs are make targets outside CI. Each was run once on the schematic at tt. The
+over-range and ramp runs used reltol 1e-3, before the whole-circuit decks moved to 3e-4.
 
 .. list-table::
    :header-rows: 1
@@ -154,5 +155,9 @@ These runs are make targets outside CI. Each was run once on the schematic at tt
        bench's own decoding agrees with the controller's four codes.
      - holds
    * - ``make sweep-ramp``
-     - RAMP_RESULT
-     - RAMP_VERDICT
+     - Supply and references ramped over 1 us and 100 us, rst_n released 0.1 us after
+       the ramp. ready rose 0.65 us and 41.7 us into the run. Both calibrations gave
+       Dcal = 0 with a residue x2 of 0.39 and 0.38 mV, as did the 0.2 us power-up of
+       ``adc_fast`` at tt in the CI run (Dcal = 0, 0.39 mV). A DC start with the
+       controller's bridges does not converge, so the 0.2 us power-up is the reference.
+     - holds
