@@ -128,7 +128,7 @@ Operating points of the core benches
 
 In the CI run, ``int1_settle`` and ``int2_cm`` reached their operating points only
 through ngspice's transient fallback, which signoff reports. Both benches hold the
-integrators in reset for 16 cycles before anything is measured, so the bias and the
-common modes have settled by then. Powering these benches up from zero, as the
+integrators in reset for 16 cycles (1 us) before anything is measured, which is longer
+than the bias cell's settling in ``bias_start`` (under 0.9 us at every corner). Powering these benches up from zero, as the
 whole-circuit benches do, would remove the fallback.
 
