@@ -64,8 +64,9 @@ sampling that stored code holds every offset behind the plate.
 
 ## Results
 
-Every figure below is from the schematic: the xschem netlists of the leaf cells with
-estimated wire loads, the hand-written levels above them, and the controller in d_cosim.
+Every analog figure below is from the schematic: the xschem netlists of the leaf cells
+with estimated wire loads, the hand-written levels above them, and the controller in
+d_cosim. The controller row is a logic simulation in Icarus.
 They were made by `signoff run signoff/incadc.toml` (the CI run), whose full table is
 left in `build/signoff/incadc/spec/table.md`. Nothing is drawn or extracted yet.
 
@@ -84,7 +85,7 @@ left in `build/signoff/incadc/spec/table.md`. Nothing is drawn or extracted yet.
 | Fast mode, offset before calibration (adc_fast) | reported | 0 codes | -17 codes | 0 codes |
 | Normal mode, code at +0.3 V less 1024 (adc_normal) | -12 to +12 | 0 | | |
 | Analog power at 1.2 V, 16 MHz (adc_normal) | <= 1.0 mW | 0.364 mW | | |
-| Controller testbench failures, unknown outputs after reset (ctrl_sim, Icarus) | 0, 0 | 0, 0 | | |
+| Controller testbench failures, unknown outputs after reset (ctrl_sim, Icarus) | at most 0, at most 0 | 0, 0 | | |
 
 In fast mode the ideal loop itself gives 1014 and -1014 at +-0.3 V, because 32 cycles
 resolve only about 4 codes a step of D. The -10 and +10 at tt are therefore the loop's
