@@ -10,11 +10,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists sim test pytest signoff sweeps sweep-overrange sweep-ramp sweep-timing clean
+.PHONY: all netlists sim test pytest signoff sweeps sweep-overrange sweep-ramp sweep-timing sweep-crossings clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 -include mk/rtl.mk
+-include mk/layout.mk
 
 # netlist leaf cells
 netlists: $(NETLISTS)
@@ -27,6 +28,7 @@ build/xschem/%.spice: cells/%.sch
 
 # convert at typical and print the codes
 sim: all
+	@echo "converting 0, +0.3 and -0.3 V in fast mode at tt, after start-up and calibration (about 8 minutes of one core)"
 	signoff sim signoff/incadc.toml adc_fast --corner tt --samples 0 --out build/sim
 	@cat build/sim/spec/adc_fast/tt/post.log
 
@@ -45,7 +47,7 @@ signoff: all
 # long records outside CI, one bench at typical each
 SWEEP := signoff sim sweeps/sweeps.toml --corner tt --samples 0
 
-sweeps: sweep-overrange sweep-ramp sweep-timing
+sweeps: sweep-overrange sweep-ramp sweep-timing sweep-crossings
 
 sweep-overrange: all
 	$(SWEEP) adc_overrange --out build/sweeps/overrange
@@ -57,6 +59,20 @@ sweep-timing: all
 	@start=$$(date +%s.%N); $(SWEEP) adc_timing --out build/sweeps/timing; \
 	  end=$$(date +%s.%N); \
 	  echo "$$start $$end" | awk '{printf "adc_timing: %.1f s for 24 cycles, %.2f s a cycle\n", $$2 - $$1, ($$2 - $$1) / 24}'
+
+# block benches at the crossings of the ranges, one run folder each (make -j4 sweep-crossings)
+CROSS_CORNERS := ss_cold_lv ff_hot_lv ss_cold_bcs ff_hot_wcs
+CROSS_BENCHES := bias_start ota1_dc ota1_loop ota2_loop int1_settle int2_cm sw_res cmp_dec phases_chk
+CROSS_RUNS := $(foreach c,$(CROSS_CORNERS),$(foreach b,$(CROSS_BENCHES),build/sweeps/crossings/$(b).$(c)/run.log))
+
+sweep-crossings: $(CROSS_RUNS)
+	@grep -h ' = ' $(CROSS_RUNS) | sort
+
+build/sweeps/crossings/%/run.log: all
+	@mkdir -p $(@D)
+	signoff sim sweeps/crossings.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
+	  --samples 0 --out $(@D)/out >$@.tmp 2>&1 || { tail -20 $@.tmp; exit 1; }
+	@mv $@.tmp $@
 
 clean:
 	rm -rf build

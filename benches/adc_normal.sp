@@ -16,7 +16,7 @@ xb VDD cclk v rsi cali valid ready code0 code1 code2 code3 code4 code5 code6 cod
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8)
 + v(code9) v(code10) v(code11)
 + i(v.xb.xref.vsup) i(v.xb.xref.vrp) i(v.xb.xref.vrn) v(xb.xref.vdds) v(xb.xref.vrps) v(xb.xref.vrns)
-.tran 0.1n 38u
+.tran 1n 38u
 
 .control
 run

@@ -22,7 +22,7 @@ rinn inns INN 1k
 xdut VDD 0 INP INN VREFP VREFN PHI1 PHI2 rsi cali frci v ready cclk incadc
 
 .save v(v) v(xdut.x1p) v(xdut.x1n)
-.tran 0.1n {24*tclk}
+.tran 1n {24*tclk}
 
 .control
 run

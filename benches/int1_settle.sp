@@ -38,7 +38,7 @@ xcmp VDD 0 x2p x2n p1 frc vq vqb cmp
 
 .options method=gear reltol=1e-4
 .save v(x1p) v(x1n) v(PHI1) v(PHI2) v(VDD) v(xi1.cip) v(xi1.cin) v(vcmi) v(vcmo)
-.tran 0.1n {22*tclk}
+.tran 0.2n {22*tclk}
 
 .control
 run

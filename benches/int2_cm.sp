@@ -23,7 +23,7 @@ rinn inns INN 1k
 xdut VDD 0 INP INN VREFP VREFN PHI1 PHI2 rsi cali frci v ready cclk incadc
 
 .save v(PHI2) v(VDD) v(xdut.vcmi) v(xdut.xi2.sump) v(xdut.xi2.sumn) v(xdut.xi1.sump) v(xdut.xi1.sumn)
-.tran 0.1n {81*tclk}
+.tran 1n {81*tclk}
 
 .control
 run

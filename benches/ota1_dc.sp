@@ -1,19 +1,8 @@
 OTA1 DC gain over the output range
 
-* bias replica
+* bias from the bias cell, so each corner has its own currents
 vdd VDD 0 {vdd}
-ibp vbp 0 10u
-xdbp vbp vbp VDD VDD sg13_lv_pmos w=6u l=0.5u ng=1
-ibn VDD vbn 10u
-xdbn vbn vbn 0 0 sg13_lv_nmos w=4u l=1u ng=1
-ibpc vbpc 0 10u
-xdbpc vbpc vbpc VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-ibnc VDD vbnc 10u
-xdbnc vbnc vbnc 0 0 sg13_lv_nmos w=0.5u l=1.5u ng=1
-vtop top 0 {vdd-0.2}
-icmi vcmi 0 10u
-xdcmi vcmi vcmi top top sg13_lv_pmos w=4u l=0.4u ng=1
-vcmo vcmo 0 {vdd/2}
+xbias VDD 0 vbp vbpc vbnc vbn vcmo vcmi ready bias
 
 * clocks at fclk, PHI1 first
 .param per={1/fclk} tph={per/2-1n}
@@ -56,7 +45,7 @@ xr4 outp rsb outn VDDO sg13_lv_pmos w=2u l=0.13u
 rcmc cmc vbp 1e9
 
 .options method=gear reltol=1e-4
-.tran 50p 2.25u
+.tran 1n 2.25u
 .save v(outp) v(outn) v(sp) v(sn) v(VDDO) v(xdut.tail) i(vddo)
 
 .control

@@ -516,83 +516,33 @@ spiceprefix=X
 C {lab_pin.sym} 1100 1170 0 0 {name=l147 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 1100 1230 0 0 {name=l148 sig_type=std_logic lab=rn}
 T {CMFB refresh, half of sense, 30 fF} 1040 1245 0 0 0.2 0.2 {}
-C {capa.sym} 200 1400 0 0 {name=CWtail
-m=1
-value=4f
-footprint=1206
-device="ceramic capacitor"}
 C {lab_pin.sym} 200 1370 0 0 {name=l149 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 200 1430 0 0 {name=l150 sig_type=std_logic lab=VSS}
 T {wire estimate} 160 1445 0 0 0.2 0.2 {}
-C {capa.sym} 400 1400 0 0 {name=CWfoldp
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
 C {lab_pin.sym} 400 1370 0 0 {name=l151 sig_type=std_logic lab=foldp}
 C {lab_pin.sym} 400 1430 0 0 {name=l152 sig_type=std_logic lab=VSS}
 T {wire estimate} 360 1445 0 0 0.2 0.2 {}
-C {capa.sym} 600 1400 0 0 {name=CWfoldn
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
 C {lab_pin.sym} 600 1370 0 0 {name=l153 sig_type=std_logic lab=foldn}
 C {lab_pin.sym} 600 1430 0 0 {name=l154 sig_type=std_logic lab=VSS}
 T {wire estimate} 560 1445 0 0 0.2 0.2 {}
-C {capa.sym} 800 1400 0 0 {name=CWupp
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
 C {lab_pin.sym} 800 1370 0 0 {name=l155 sig_type=std_logic lab=upp}
 C {lab_pin.sym} 800 1430 0 0 {name=l156 sig_type=std_logic lab=VSS}
 T {wire estimate} 760 1445 0 0 0.2 0.2 {}
-C {capa.sym} 1000 1400 0 0 {name=CWupn
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
 C {lab_pin.sym} 1000 1370 0 0 {name=l157 sig_type=std_logic lab=upn}
 C {lab_pin.sym} 1000 1430 0 0 {name=l158 sig_type=std_logic lab=VSS}
 T {wire estimate} 960 1445 0 0 0.2 0.2 {}
-C {capa.sym} 1200 1400 0 0 {name=CWoutp
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
 C {lab_pin.sym} 1200 1370 0 0 {name=l159 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1200 1430 0 0 {name=l160 sig_type=std_logic lab=VSS}
 T {wire estimate} 1160 1445 0 0 0.2 0.2 {}
-C {capa.sym} 1400 1400 0 0 {name=CWoutn
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
 C {lab_pin.sym} 1400 1370 0 0 {name=l161 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1400 1430 0 0 {name=l162 sig_type=std_logic lab=VSS}
 T {wire estimate} 1360 1445 0 0 0.2 0.2 {}
-C {capa.sym} 1600 1400 0 0 {name=CWcmc
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
 C {lab_pin.sym} 1600 1370 0 0 {name=l163 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 1600 1430 0 0 {name=l164 sig_type=std_logic lab=VSS}
 T {wire estimate} 1560 1445 0 0 0.2 0.2 {}
-C {capa.sym} 1800 1400 0 0 {name=CWgp
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
 C {lab_pin.sym} 1800 1370 0 0 {name=l165 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 1800 1430 0 0 {name=l166 sig_type=std_logic lab=VSS}
 T {wire estimate} 1760 1445 0 0 0.2 0.2 {}
-C {capa.sym} 2000 1400 0 0 {name=CWgn
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
 C {lab_pin.sym} 2000 1370 0 0 {name=l167 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 2000 1430 0 0 {name=l168 sig_type=std_logic lab=VSS}
 T {wire estimate} 1960 1445 0 0 0.2 0.2 {}

@@ -132,3 +132,57 @@ integrators in reset for 16 cycles (1 us) before anything is measured, which is 
 than the bias cell's settling in ``bias_start`` (under 0.9 us at every corner). Powering these benches up from zero, as the
 whole-circuit benches do, would remove the fallback.
 
+
+Reset residue in fast mode
+--------------------------
+
+At ss_cold the calibrated fast-mode codes at +0.3 and -0.3 V were 1022 and -1042, where
+the ideal loop gives 1014 and -1014. A core bench of two conversions from reset (no
+controller, 1 kOhm source, same phases) gave the same codes and the same uncalibrated
+offset (-17 codes), so the controller and the decimator were ruled out. Driving the ideal
+recursion with the transistor bits showed a constant x1 error from the first cycle, and
+the effective initial state was x1[0] = -12 mV + 20 mV/V times the input.
+
+During reset the input is still sampled on Cs1 and moved to the summing node in every
+PHI2, and the 2 um summing-node reset switches did not drain that charge within the
+phase at ss_cold. The residue at release therefore followed the input. Calibration
+removes the constant part, but the input-dependent part acts on fast-mode conversions
+as about 3 mV at +-0.3 V, enough to cross a transition. The reset switches MRSP and MRSN
+are now 8 um (two fingers). The same core bench then gave x1[0] = -1.6 mV, codes of 1014
+and -1014, and an uncalibrated offset of 0 at ss_cold on the schematic. The sampling
+phase at ss_cold settles 1.5 ns later with the larger switches.
+
+Settling on the extracted integrator
+------------------------------------
+
+With the drawn integrator extracted, the integration-phase settling at ss_cold grew from
+21.6 ns on the schematic to 27.1 ns, over the 25 ns limit (tt 12.3 to 19.5 ns). The
+extraction gives each summing node about 190 fF and each output about 215 fF, against
+the 6 and 12 fF wire estimates of the schematic, and with only OTA1 and sw1 extracted the
+tt figure was 14.0 ns. The array wiring therefore costs most of it. Three attempts are
+recorded:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Attempt
+     - int1_settle_integrate at ss_cold
+     - Verdict
+   * - Array channels of 7 um, sump and sumn fingers 1.74 um apart (59 fF between them)
+     - 27.08 ns
+     - missed
+   * - Channels of 12 um with the fingers at opposite sides (40 fF between them)
+     - 27.12 ns
+     - missed, kept for its lower coupling
+   * - Reference current raised by shortening the beta-multiplier resistor R1 from
+       17 um to 14 um (Iref 12.7 uA at tt)
+     - 22.6 ns
+     - met, but OTA1's gain at ff_hot fell to 49.2 dB (limit 50 dB), so not kept. R1 of
+       12 um gave 18.3 ns and 37.8 dB.
+
+The attempts were single runs of ``int1_settle`` with the extracted integrator, the
+third through a bias netlist copy with the shorter resistor. The current spread of the
+bias cell over corners (OTA1 draws 97 uA at ss_cold and 275 uA at ff_hot) is what leaves
+no room: a reference that holds the OTA's current over corners, or shorter array wiring
+to the summing nodes, must come next. The row stays in ``signoff/pending`` at 27.1 ns.

@@ -125,6 +125,45 @@ others are make targets, and their results are recorded in the last section.
        integration cycle, so every conversion starts from the same state.
      - ``adc_fast`` at ss_cold; ``phases_chk`` checks frc against frci and rsi
 
+   * - R4
+     - Every transient deck printed at 0.1 ns with no maximum step, so ngspice capped its
+       step at 0.1 ns (841 points a cycle in ``adc_timing``) and the whole-circuit runs
+       took 36.5 min (normal) and 15.5 min a corner (fast) in CI.
+     - serious
+     - The whole-circuit decks and ``int2_cm`` run at ``.tran 1n`` (0.65 of the CPU
+       time, x1 within 1.6 uV and x2 within 9.5 uV of the 0.1 ns run over 20 cycles at
+       tt, same decisions; 2 ns gave 48 uV and trap 74 uV). ``int1_settle`` keeps a
+       0.2 ns step, which moved its ss_cold figures by under 0.1 ns (0.5 ns moved them by
+       0.6 ns). The OTA benches settle at 1 ns. ``int2_cm`` moved by under 0.2 mV.
+     - ``adc_timing`` variants at tt, ``int1_settle`` and ``int2_cm`` at each corner,
+       CPU table in the README
+   * - R5
+     - ``ota1_dc``, ``ota1_loop`` and ``ota2_loop`` biased the OTAs from ideal 10 uA
+       sources, while the bias cell gives 6.5 uA at ss_cold.
+     - serious
+     - The three benches take their bias from the bias cell. On the schematic OTA1 then
+       draws 97 uA at ss_cold and 275 uA at ff_hot. Its gain is 57.5, 58.3 and 53.8 dB
+       (tt, ss_cold, ff_hot), and every phase margin stays above 88 deg.
+     - ``ota1_dc``, ``ota1_loop``, ``ota2_loop`` at every corner
+   * - R6
+     - At ss_cold the calibrated fast-mode codes at +0.3 and -0.3 V were 1022 and -1042
+       against the ideal loop's 1014 and -1014.
+     - serious
+     - Cause: the 2 um summing-node reset switches left Cs1's last reset transfer
+       undrained, so x1 started each conversion at -12 mV + 20 mV/V times the input.
+       Calibration removes the constant part only, and the input-dependent part moves
+       the +-0.3 V conversions across fast-mode transitions. The switches are now 8 um,
+       which gave 1014 and -1014 with an uncalibrated offset of 0 on the schematic core.
+     - Core bench of two conversions at ss_cold (recorded below), ``adc_fast`` at
+       ss_cold
+   * - R7
+     - The schematics were grids of devices joined only by net labels.
+     - minor
+     - ``sw1`` is redrawn with wires, each switch beside the plate it serves. Its netlist
+       is unchanged device for device and net for net (sorted diff). ``ota1`` is not
+       redrawn yet.
+     - Sorted netlist diff of ``sw1``
+
 The loop as built was also traced against the difference equations (signs, delays, and
 which x1 the second integrator samples), and the decoder D = y2 + 1.4 y1 and the ideal
 loop figures of the plan were recomputed. A zero input stays at code 0 whichever way the

@@ -49,14 +49,4 @@ xcin14 sumn x1p cap_cmim w=9.075u l=9.075u
 xcin15 sumn x1p cap_cmim w=9.075u l=9.075u
 xcin16 sumn x1p cap_cmim w=9.075u l=9.075u
 
-* Bottom plates of the 36-unit array and wiring to the substrate; wire estimates
-* that go once the integrator is drawn.
-cwcip cip VSS 8f
-cwcin cin VSS 8f
-cwcop cop VSS 4f
-cwcon con VSS 4f
-cwsump sump VSS 6f
-cwsumn sumn VSS 6f
-cwx1p x1p VSS 12f
-cwx1n x1n VSS 12f
 .ends integ1

@@ -1,0 +1,29 @@
+# Drawn first integrator: Magic scripts to GDS
+
+PYTHON_EXE ?= /opt/eda/bin/python3
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_CELLS := ota1 sw1 integ1
+LAYOUT_GDS := $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUT_CELLS)))
+
+.PHONY: layout
+
+layout: $(LAYOUT_GDS)
+
+# one script a cell, run from the project root
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1
+	@test -s $@ || { tail -40 build/layout/$*.log; exit 1; }
+
+# sw1: Magic leaves EXTBlock off rppd, so add it after the script
+build/layout/sw1.gds: layout/sw1.tcl layout/sw1_marks.py
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sw1.tcl </dev/null >build/layout/sw1.log 2>&1
+	@test -s $@ || { tail -40 build/layout/sw1.log; exit 1; }
+	$(PYTHON_EXE) layout/sw1_marks.py $@ >>build/layout/sw1.log 2>&1
+
+build/layout/integ1.gds: build/layout/ota1.gds build/layout/sw1.gds
+
+# picture of the drawn integrator for the docs (committed, made by this rule)
+doc/integ1_layout.png: build/layout/integ1.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@

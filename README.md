@@ -62,6 +62,27 @@ sampling that stored code holds every offset behind the plate.
 | code[11:0] | out | Calibrated code, two's complement |
 | valid | out | One cycle wide after each calibrated conversion |
 
+## Layout
+
+The first integrator (integ1) is drawn in Magic from the kit's device generators by
+three short scripts, `layout/ota1.tcl`, `layout/sw1.tcl` and `layout/integ1.tcl`, which
+place and wire every device by explicit coordinates. `make layout` builds them into
+`build/layout/`. The switches sit at the left, the capacitor array in the middle and
+OTA1 at the right, so the input enters at the left edge and x1 leaves at the right.
+
+| Cell | Size | Content |
+|---|---|---|
+| integ1 | 462.2 x 114.3 um (52,834 um2 in signoff's figure) | sw1, the Cs1/Ci1 array and OTA1 |
+| ota1 | 72.0 x 45.6 um | Input pair interdigitated in finger pairs (D AA BB BB AA D) with a dummy at each end, every other pair mirrored about the cell's axis |
+| sw1 | 170.0 x 81.0 um | Switch halves mirrored about the axis, the two 150 um rppd divider resistors along the bottom |
+| array | 36 units of 125 fF in a 6 x 6 common-centroid core inside a ring of 28 dummy units | Cs1 in the centre square on the diagonals, the Ci1 halves mirrored about the centre line, top plates on TopMetal1 fingers and bottom plates on Metal4 under them |
+
+The n-side wiring of the array is the p-side wiring turned by 180 degrees, so every
+track has a twin of the same length and layer. `doc/integ1_layout.png` is made from the
+GDS by `layout/plot.py` (`make doc/integ1_layout.png`).
+
+![First integrator](doc/integ1_layout.png)
+
 ## Results
 
 Every analog figure below is from the schematic: the xschem netlists of the leaf cells
