@@ -200,3 +200,11 @@ over-range and ramp runs used reltol 1e-3, before the whole-circuit decks moved 
        ``adc_fast`` at tt in the CI run (Dcal = 0, 0.39 mV). A DC start with the
        controller's bridges does not converge, so the 0.2 us power-up is the reference.
      - holds
+   * - ``make -j2 sweep-crossings``
+     - Every block bench at ss_cold_lv (ss, 1.08 V, -20 C, wcs), ff_hot_lv (ff, 1.08 V,
+       85 C, bcs), ss_cold_bcs and ff_hot_wcs, with the drawn integrator extracted. All
+       rows met except OTA1 gain at ff_hot_lv, 44.2 dB (limit 50), and first-integrator
+       settling at ss_cold_lv, 26.96 ns (as ss_cold). OTA1 gain 55.0 to 56.8 dB elsewhere,
+       settling 13.6 to 20.7 ns, phase margins 87.6 deg or more, comparator, phases and
+       bias start-up without error.
+     - OTA1 gain at ff_hot_lv and the settling are in ``signoff/pending``

@@ -85,54 +85,50 @@ GDS by `layout/plot.py` (`make doc/integ1_layout.png`).
 
 ## Results
 
-Every analog figure below is from the schematic: the xschem netlists of the leaf cells
-with estimated wire loads, the hand-written levels above them, and the controller in
-d_cosim. The controller row is a logic simulation in Icarus.
-They were made by `signoff run signoff/incadc.toml` (the CI run), whose full table is
-left in `build/signoff/incadc/spec/table.md`. Nothing is drawn or extracted yet.
+The figures below are from the CI run of `.ci/run` on a clean clone (28.5 min on eight
+cores). The first integrator (OTA1, its switches and the Cs1/Ci1 array) is simulated
+from its capacitance-only extraction in every bench that holds it. The bias cell, the
+second integrator, the comparator and the phases are schematics with estimated wire
+loads, and the controller runs in d_cosim. The full table is left in
+`build/signoff/incadc/spec/table.md`.
 
-| Row | Specification | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| OTA1 DC gain over +-0.3 V output (ota1_dc) | >= 50 dB | 58.5 dB | 58.4 dB | 57.7 dB |
-| First integrator settling, integration phase (int1_settle) | <= 25 ns | 12.3 ns | 21.6 ns | 9.5 ns |
-| First integrator settling, sampling phase (int1_settle) | <= 25 ns | 9.1 ns | 18.3 ns | 6.0 ns |
-| OTA1 differential / common-mode phase margin (ota1_loop) | >= 60 / 45 deg | 90.9 / 96.8 deg | 92.3 / 95.5 deg | 89.1 / 99.7 deg |
-| OTA2 differential / common-mode phase margin (ota2_loop) | >= 60 / 45 deg | 93.5 / 97.8 deg | 95.3 / 96.9 deg | 91.4 / 100.1 deg |
-| Bias start-up after 1 us and 100 us ramps (bias_start) | <= 5 us | 0 us | 0 us | 0 us |
-| Fast mode, calibrated code at 0 V (adc_fast) | -1 to +1 | 0 | 0 | 0 |
-| Fast mode, code at 0 V, two mismatch samples (adc_fast) | -1 to +1 | 0 and 0 | | |
-| Fast mode, code at +0.3 V less 1024 (adc_fast) | -32 to +32 | -10 | -2 | -10 |
-| Fast mode, code at -0.3 V plus 1024 (adc_fast) | -32 to +32 | +10 | -18 | +10 |
-| Fast mode, offset before calibration (adc_fast) | reported | 0 codes | -17 codes | 0 codes |
-| Normal mode, code at +0.3 V less 1024 (adc_normal) | -12 to +12 | 0 | | |
-| Analog power at 1.2 V, 16 MHz (adc_normal) | <= 1.0 mW | 0.364 mW | | |
-| Controller testbench failures, unknown outputs after reset (ctrl_sim, Icarus) | at most 0, at most 0 | 0, 0 | | |
+| Row | Specification | Worst | Where |
+|---|---|---|---|
+| OTA1 DC gain over +-0.3 V output, extracted OTA1 | >= 50 dB | 54.7 dB | ff_hot |
+| First integrator settling, sampling phase, extracted | <= 25 ns | 23.5 ns | ss_cold |
+| First integrator settling, integration phase, extracted | <= 25 ns | 26.96 ns, missed | ss_cold |
+| OTA1 differential / common-mode phase margin | >= 60 / 45 deg | 88.2 / 92.3 deg | ff_hot / tt |
+| OTA2 differential / common-mode phase margin | >= 60 / 45 deg | 92.2 / 91.5 deg | ss_cold / ff_hot |
+| Bias start-up after 1 us and 100 us ramps | <= 5 us | 0 us | every corner |
+| Fast mode, calibrated code at 0 V, and two mismatch samples | -1 to +1 | 0 | every corner |
+| Fast mode, code at +0.3 V less 1024 / at -0.3 V plus 1024 | -32 to +32 | +18 / -18 | ff_hot / tt |
+| Normal mode, code at +0.3 V less 1024 | -12 to +12 | +1 | tt |
+| Analog power at 1.2 V, 16 MHz | <= 1.0 mW | 0.375 mW | tt |
+| Controller testbench failures, unknown outputs after reset (Icarus) | 0, 0 | 0, 0 | |
 
-In fast mode the ideal loop itself gives 1014 and -1014 at +-0.3 V, because 32 cycles
-resolve only about 4 codes a step of D. The -10 and +10 at tt are therefore the loop's
-quantization, not a circuit error.
+The integration-phase settling at ss_cold misses its row on the extracted layout: the
+array wiring adds about 0.2 pF to each summing node and output. It stands in
+`signoff/pending` with its three attempts in `doc/design_notes.rst`. The fast-mode codes
+at +-0.3 V move by whole 32-cycle bins with the capacitor ratios, and the extracted
+wiring in parallel with Ci1 changes k1 by about 2.5%.
 
-The converter's remaining rows (DNL, INL, levels, first-integrator swing, noise, and the
-model's agreement with the transistors) are judged on the behavioural model, which is
-not built yet, and stand in `signoff/pending` with the controller's flow rows and the
-drawn first integrator.
-
-The project's own rows cover the review's findings: the sampling time constant
-(`sw_res`, at most 2.5 ns), comparator decisions at +-0.5 mV (`cmp_dec`), the phase
-generator's gating and gaps (`phases_chk`), and the summing-node common mode of both
-integrators over 64 running cycles (`int2_cm`, within 50 mV of vcmi).
+The converter's model rows (DNL, INL, levels, first-integrator swing, noise, and the
+model's agreement with the transistors) and the controller's flow rows are not built
+yet and stand in `signoff/pending`. In `signoff/integ1.toml` DRC and LVS pass for
+integ1, ota1 and sw1, the planted layout fault (one Ci1 unit drawn on the wrong side)
+is caught by LVS, and OTA1's gain row reads "bias has no layout yet" because its bench
+takes its bias from the schematic bias cell.
 
 ## CPU time
 
-Each run uses one ngspice thread. The plan's budget is 2.5 s a clock cycle for the whole
-circuit at typical, and the analog core alone is over it.
+Each run uses one ngspice thread. The whole-circuit decks use a 1 ns step (R4 of
+`doc/design_review.rst`).
 
-| Run | Cycles | Time | Conditions |
-|---|---|---|---|
-| `adc_timing` (`make sweep-timing`) | 24 | 81.8 s, 3.41 s a cycle | analog core without the controller, reltol 1e-4, five other runs sharing the eight cores |
-| `adc_fast` at one corner (CI run) | about 240 | 15.5 min | reltol 3e-4, every core busy |
-| `adc_normal` at tt (CI run) | about 600 | 36.5 min | reltol 3e-4 |
-| `.ci/run` on a clean clone | | 38.5 min (132 CPU minutes) | eight cores |
+| Run | Time | Conditions |
+|---|---|---|
+| `adc_timing`, 24 cycles of the analog core, schematic | 47.5 s (73.1 s at a 0.1 ns step) | tt, reltol 1e-4 |
+| `adc_fast`, one corner, extracted integrator | about 11 min | reltol 3e-4, other runs on the cores |
+| `.ci/run` on a clean clone | 28.5 min | eight cores, crossing runs beside it on two |
 
 ## Running it
 
