@@ -1,8 +1,8 @@
-# Drawn first integrator: Magic scripts to GDS
+# Drawn cells: Magic scripts to GDS
 
 PYTHON_EXE ?= /opt/eda/bin/python3
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT_CELLS := ota1 sw1 integ1
+LAYOUT_CELLS := ota1 sw1 integ1 bias
 LAYOUT_GDS := $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUT_CELLS)))
 
 .PHONY: layout
@@ -15,12 +15,12 @@ build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1
 	@test -s $@ || { tail -40 build/layout/$*.log; exit 1; }
 
-# sw1: Magic leaves EXTBlock off rppd, so add it after the script
-build/layout/sw1.gds: layout/sw1.tcl layout/sw1_marks.py
+# Cells with rppd: Magic leaves EXTBlock off the resistors, so add it after the script
+build/layout/sw1.gds build/layout/bias.gds: build/layout/%.gds: layout/%.tcl layout/rppd_marks.py
 	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sw1.tcl </dev/null >build/layout/sw1.log 2>&1
-	@test -s $@ || { tail -40 build/layout/sw1.log; exit 1; }
-	$(PYTHON_EXE) layout/sw1_marks.py $@ >>build/layout/sw1.log 2>&1
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1
+	@test -s $@ || { tail -40 build/layout/$*.log; exit 1; }
+	$(PYTHON_EXE) layout/rppd_marks.py $@ >>build/layout/$*.log 2>&1
 
 build/layout/integ1.gds: build/layout/ota1.gds build/layout/sw1.gds
 

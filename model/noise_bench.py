@@ -1,0 +1,106 @@
+"""Noise bench: input-referred noise of one normal-mode conversion, an estimate
+
+ngspice has no periodic noise analysis, so the sampled noise is put together from parts.
+The switches give kT/C on each sampling capacitor in both phases (2 kT/C differential
+per phase). The OTAs give the noise of their summing nodes in the integration phase,
+from .noise with the capacitors read from the netlist; that voltage is what each
+transfer leaves on the sampling capacitors. Both are referred to the input and weighted
+by the decimator (measure.noise).
+"""
+
+import os
+import sys
+import time
+from dataclasses import replace
+
+import numpy as np
+
+from measure import noise
+from model import blocks, loop, netlist
+from model.bench import DAC_DRIVE, NORMAL, parameters
+
+BIAS_DIVIDER_NET = "vcmo"
+
+
+def summing_noise(corner, cell, cs, ci, cp, cl):
+    """Summing-node spectrum of one OTA in its integrator, V/sqrt(Hz)"""
+    params = {"cs": cs, "ci": ci, "cp": cp, "cl": cl, "rdrive": DAC_DRIVE}
+    folder = blocks.run_deck(corner, f"{cell}_noise", "ota_noise.sp", {"CELL": cell}, params)
+    return noise.read_spectrum(os.path.join(folder, "spectrum.txt"))
+
+
+def bias_divider_check(corner, cells):
+    """Integrated noise at vcmo against kT/C of its capacitance"""
+    folder = blocks.run_deck(corner, "bias_noise", "bias_noise.sp")
+    frequency, density = noise.read_spectrum(os.path.join(folder, "spectrum.txt"))
+    caps = netlist.capacitors(netlist.subckt(cells, "bias"), corner.cap)
+    on_net = sum(value for a, b, value in caps if BIAS_DIVIDER_NET in (a, b))
+    expected = noise.ktc_rms(on_net, corner.temp)
+    return noise.rms(frequency, density), expected, on_net
+
+
+def report(name, value):
+    print(f"{name} = {value}", flush=True)
+
+
+def main():
+    start = time.time()
+    corner = blocks.Corner()
+    print(f"noise bench at {corner.name}: {corner.vdd} V, {corner.temp} C", flush=True)
+    with open(corner.netlist) as handle:
+        cells = handle.read()
+    with open(os.path.join(blocks.ROOT, "spice", "integ2.spice")) as handle:
+        second_text = handle.read()
+    first = netlist.integrator(cells, "integ1", netlist.FIRST, corner.cap)
+    second = netlist.integrator(second_text, "integ2", netlist.SECOND, corner.cap)
+    cs1, ci1 = first["sampling"][0], first["integrating"]
+    cp1 = first["summing_ground"] + first["plate_ground"]
+    cs2a, cs2b = second["sampling"]
+    ci2 = second["integrating"]
+    cp2 = second["summing_ground"] + second["plate_ground"]
+    k1 = cs1 / ci1
+
+    # The bias cell's rppd resistors must make noise in .noise
+    measured, expected, capacitance = bias_divider_check(corner, cells)
+    print(f"vcmo: {measured * 1e6:.1f} uV rms integrated, kT/C of its {capacitance * 1e12:.2f} pF "
+          f"is {expected * 1e6:.1f} uV")
+    report("rppd_ratio", round(measured / expected, 3))
+
+    # Sampled noise per cycle, referred to the input of each integrator
+    ktc1 = np.sqrt(4) * noise.ktc_rms(cs1, corner.temp)
+    ktc2 = np.sqrt(4 * noise.BOLTZMANN * (corner.temp + 273.15) * (cs2a + cs2b)) / cs2a
+    frequency, density = summing_noise(corner, "ota1", cs1, ci1, cp1, first["output_ground"])
+    ota1 = noise.decimated_rms(frequency, density, corner.fclk, NORMAL)
+    frequency2, density2 = summing_noise(corner, "ota2", cs2a + cs2b, ci2, cp2, second["output_ground"])
+    ota2_sample = noise.rms(frequency2, density2) * (cs2a + cs2b) / cs2a
+    print(f"per cycle: kT/C {ktc1 * 1e6:.1f} uV at the input, {ktc2 * 1e6:.1f} uV at x1; "
+          f"OTA1 summing node {noise.rms(frequency, density) * 1e6:.1f} uV, "
+          f"OTA2 {ota2_sample * 1e6:.1f} uV at x1")
+
+    # Per conversion, through the decimator
+    ktc_part = ktc1 * noise.white_gain(NORMAL)
+    second_part = np.hypot(ktc2, ota2_sample) * noise.second_stage_gain(NORMAL, k1)
+    total = np.sqrt(ktc_part ** 2 + ota1 ** 2 + second_part ** 2)
+    report("ktc_uv", round(ktc_part * 1e6, 2))
+    report("ota1_uv", round(ota1 * 1e6, 2))
+    report("second_uv", round(second_part * 1e6, 2))
+    report("input_uv", round(total * 1e6, 2))
+
+    # The model with these noise sources, as a check of the weighting
+    params = parameters(corner)
+    sigma1 = np.hypot(ktc1, noise.rms(frequency, density))
+    noisy = replace(params, sigma1=sigma1, sigma2=np.hypot(ktc2, ota2_sample))
+    trials = np.full(400, 0.1)
+    found = loop.convert(noisy, trials, NORMAL, seed=1)
+    spread = np.std(found["d"]) * params.vref / loop.denominator(NORMAL)
+    report("model_uv", round(spread * 1e6, 2))
+    print(f"noise bench done in {time.time() - start:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (blocks.BlockError, netlist.NetlistError, noise.NoiseError, ValueError) as error:
+        print(f"noise bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
