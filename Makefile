@@ -16,6 +16,7 @@ all: netlists rtl layout
 
 -include mk/rtl.mk
 -include mk/layout.mk
+-include mk/flow.mk
 
 # netlist leaf cells
 netlists: $(NETLISTS)
@@ -73,6 +74,12 @@ build/sweeps/crossings/%/run.log: all
 	signoff sim sweeps/crossings.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
 	  --samples 0 --out $(@D)/out >$@.tmp 2>&1 || { tail -20 $@.tmp; exit 1; }
 	@mv $@.tmp $@
+
+# datasheet plots from the last sign-off run's folders
+.PHONY: plots
+
+plots:
+	$(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build

@@ -45,6 +45,9 @@ run
 let vddv = v(VDD)[0]
 let half = vddv/2
 let x1 = v(x1p) - v(x1n)
+set wr_singlescale
+set wr_vecnames
+wrdata settling.txt x1 v(PHI1) v(PHI2)
 let plate = v(xi1.cip) - v(xi1.cin)
 
 * Band: 0.1% of the largest output change, 131 mV differential

@@ -107,6 +107,9 @@ let ti = iy/(1 - iy)
 let tl = ({$plotv}.tv*ti - 1)/({$plotv}.tv + ti + 2)
 let mag = db(tl)
 let ph = 180/pi*cph(tl)
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.txt mag ph
 meas ac ugf when mag=0
 meas ac phu find ph at=$&ugf
 let ugf_mhz = ugf/1e6

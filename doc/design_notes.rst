@@ -186,3 +186,60 @@ third through a bias netlist copy with the shorter resistor. The current spread 
 bias cell over corners (OTA1 draws 97 uA at ss_cold and 275 uA at ff_hot) is what leaves
 no room: a reference that holds the OTA's current over corners, or shorter array wiring
 to the summing nodes, must come next. The row stays in ``signoff/pending`` at 27.1 ns.
+
+Capacitor ratios of the drawn first integrator
+----------------------------------------------
+
+The first agreement run at tt (``agree``, model against the whole circuit in fast mode,
+extracted integ1 and bias) gave model codes of 0, 1022 and -1022 at 0, +0.3 and -0.3 V,
+and transistor codes of 0, 1022 and -1042, so it missed its row by 20 codes. The model
+bench reads the capacitors of the extracted integ1 as a differential half circuit. The
+four Cs1 tracks run about 100 um side by side on Metal5, 0.3 um apart, and couple 25 fF
+from cop to cip, which adds 10% to Cs1, while the Ci1 wiring adds 49 fF (2.4%) to Ci1.
+That gives k1 = 0.1346 in place of 0.125 and a loop r of 2.229, while the decoder keeps
+r = 2.4. In the model, +-0.3 V then sits 0.07 mV (ideal OTA) to 0.14 mV (gain of 700)
+from a 32-cycle code transition, against 0.64 mV for the planned ratios, so the bin that
+the transistors pick at +-0.3 V depends on effects of 0.1%. The earlier whole-circuit
+runs showed it as codes of 1042 at tt and 1022 at ss_cold.
+
+The margin depends mainly on r, so Cs2b is now three units of 3.74 um (21.5 fF) a side
+in ``spice/integ2.spice``, which restores r = 2.404 with the drawn Cs1/Ci1 at typical
+capacitance. The model then gives 0 and +-1014 at tt with 0.85 mV between +-0.3 V and the
+nearest transitions. Shielding the Cs1 tracks alone would have given k1 = 0.1226 and
+r = 2.447, with +0.3 V within 0.01 mV of a transition, so the layout was left as drawn.
+
+Flicker noise of OTA1
+---------------------
+
+The noise bench (``noise``, at 85 C) gives 117 uV rms per normal-mode conversion at tt,
+126 uV at ff_hot and 91 uV at ss_cold, against 100 uV. kT/C of Cs1 is 19 to 20 uV and the
+second stage 3 uV. OTA1's part is 89 to 125 uV, almost all of it flicker noise: the
+summing-node density is 35 uV/sqrt(Hz) at 1 Hz with its 1/f corner near 1 MHz, and the
+decimator passes noise below about fclk/N with unit weight, so each decade from 1 Hz
+(the bench's lower limit, a record of about one second) adds about 50 uV rms. In the
+10 to 100 Hz band the ngspice noise summary of the schematic OTA1 puts 41% of it on the
+CMFB current sources XMUP/XMUN, 26% on the folding sinks XMSP/XMSN, 16% on the booster
+loads XMLP/XMLN and 8% on the input pair.
+
+Three sizings were tried by hand on the schematic OTA1 in the noise bench's deck at tt,
+85 C (OTA1's part per conversion; the same deck gives 154.5 uV with OTA1 as drawn in the
+schematic):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20
+
+   * - Change, same W/L so that no current moves
+     - OTA1 part
+   * - XMLP/XMLN 7.2u/1u (four times the area)
+     - 151.7 uV
+   * - and XMSP/XMSN 64u/2u
+     - 140.6 uV
+   * - and XMUP/XMUN 48u/1u
+     - 119.2 uV
+
+Four times the area on every current source takes off only a quarter, and the CMFB
+gate capacitance it adds would cut the common-mode loop gain. Meeting the row needs a
+new OTA1 sizing (current sources and input pair of several times their area, the CMFB
+divider rescaled) and a new OTA1 layout, so the row stays in ``signoff/pending`` at
+126 uV (ff_hot).

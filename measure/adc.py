@@ -25,6 +25,8 @@ def read_wrdata(path):
         rows = [line.split() for line in handle if line.strip()]
     if not header or not rows:
         raise RunError(f"{path} has no header or no data")
+    if any(len(row) != len(header) for row in rows):
+        raise RunError(f"{path} rows do not match its {len(header)} columns")
     try:
         data = np.array(rows, dtype=float)
     except ValueError as error:

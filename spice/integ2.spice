@@ -31,13 +31,15 @@ xcan8  aon ain cap_cmim w=3.6u l=3.6u
 xcan9  aon ain cap_cmim w=3.6u l=3.6u
 xcan10 aon ain cap_cmim w=3.6u l=3.6u
 
-* Cs2b, three 20 fF units a side, so r = 2.4 by count
-xcbp1 bop bip cap_cmim w=3.6u l=3.6u
-xcbp2 bop bip cap_cmim w=3.6u l=3.6u
-xcbp3 bop bip cap_cmim w=3.6u l=3.6u
-xcbn1 bon bin cap_cmim w=3.6u l=3.6u
-xcbn2 bon bin cap_cmim w=3.6u l=3.6u
-xcbn3 bon bin cap_cmim w=3.6u l=3.6u
+* Cs2b, three 21.5 fF units a side. The drawn first integrator's Cs1 tracks add about
+* 25 fF to Cs1 (k1 = 0.1346), so Cs2b is scaled to keep r = Cs2b Ci1 / (Cs1 Cs2a) at the
+* decoder's 2.4.
+xcbp1 bop bip cap_cmim w=3.74u l=3.74u
+xcbp2 bop bip cap_cmim w=3.74u l=3.74u
+xcbp3 bop bip cap_cmim w=3.74u l=3.74u
+xcbn1 bon bin cap_cmim w=3.74u l=3.74u
+xcbn2 bon bin cap_cmim w=3.74u l=3.74u
+xcbn3 bon bin cap_cmim w=3.74u l=3.74u
 
 * Ci2, twenty-five 20 fF units a side, summing node to the opposite output
 xcip1  sump x2n cap_cmim w=3.6u l=3.6u
