@@ -71,8 +71,7 @@ def linearity_sweep(params, folder):
     codes, found, _ = loop.codes(params, inputs, NORMAL)
     path = os.path.join(folder, "transfer.txt")
     linearity.write_transfer(path, inputs, codes)
-    result = linearity.dnl_inl(*linearity.read_transfer(path))
-    return result, float(found["peak_x1"].max())
+    return path, float(found["peak_x1"].max())
 
 
 def levels(params):
@@ -91,11 +90,11 @@ def main():
     report("r", round(params.r, 4))
 
     print("sweeping normal mode over +-0.45 V", flush=True)
-    result, peak = linearity_sweep(params, corner.folder)
-    dnl, inl = linearity.worst(result)
+    path, peak = linearity_sweep(params, corner.folder)
+    report("x1_peak_v", round(peak, 4))
+    dnl, inl = linearity.worst(linearity.dnl_inl(*linearity.read_transfer(path)))
     report("dnl_min_lsb", round(dnl, 3))
     report("inl_max_lsb", round(inl, 3))
-    report("x1_peak_v", round(peak, 4))
 
     print("counting levels across +-VREF", flush=True)
     report("levels", levels(params))
