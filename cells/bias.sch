@@ -4,268 +4,279 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -600 -400 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -600 -360 0 0 {name=p2 lab=VSS}
-C {opin.sym} -600 -320 0 0 {name=p3 lab=vbp}
-C {opin.sym} -600 -280 0 0 {name=p4 lab=vbpc}
-C {opin.sym} -600 -240 0 0 {name=p5 lab=vbnc}
-C {opin.sym} -600 -200 0 0 {name=p6 lab=vbn}
-C {opin.sym} -600 -160 0 0 {name=p7 lab=vcmo}
-C {opin.sym} -600 -120 0 0 {name=p8 lab=vcmi}
-C {opin.sym} -600 -80 0 0 {name=p9 lab=ready}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP1 w=6u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 30 0 0 {name=l1 lab=vbn}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vbp}
-C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=VDD}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VDD}
-T {mirror of MP2 into the vbn diode} -60 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MN1 w=4u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=vbn}
-C {lab_pin.sym} 380 0 0 0 {name=l6 lab=vbn}
-C {lab_pin.sym} 420 30 0 0 {name=l7 lab=VSS}
-C {lab_pin.sym} 420 0 0 0 {name=l8 lab=VSS}
-T {vbn diode, the OTA sinks' reference at 10 uA} 340 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MP2 w=6u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 30 0 0 {name=l9 lab=vbp}
-C {lab_pin.sym} 780 0 0 0 {name=l10 lab=vbp}
-C {lab_pin.sym} 820 -30 0 0 {name=l11 lab=VDD}
-C {lab_pin.sym} 820 0 0 0 {name=l12 lab=VDD}
-T {vbp diode, the OTA sources' reference at 10 uA} 740 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MN2 w=16u l=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 0 {name=l13 lab=vbp}
-C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=vbn}
-C {lab_pin.sym} 1220 30 0 0 {name=l15 lab=degen}
-C {lab_pin.sym} 1220 0 0 0 {name=l16 lab=VSS}
-T {K = 4 against MN1} 1140 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1600 0 0 0 {name=R1 w=0.5e-6 l=17u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1600 -30 0 0 {name=l17 lab=degen}
-C {lab_pin.sym} 1600 30 0 0 {name=l18 lab=VSS}
-T {8.9 kOhm sets Iref 10 uA at tt} 1540 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MS1 w=0.3u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 -30 0 0 {name=l19 lab=vbp}
-C {lab_pin.sym} 1980 0 0 0 {name=l20 lab=kick}
-C {lab_pin.sym} 2020 30 0 0 {name=l21 lab=VSS}
-C {lab_pin.sym} 2020 0 0 0 {name=l22 lab=VSS}
-T {pulls vbp down while the core is off} 1940 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MS2 w=0.15u l=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 30 0 0 {name=l23 lab=kick}
-C {lab_pin.sym} 2380 0 0 0 {name=l24 lab=VSS}
-C {lab_pin.sym} 2420 -30 0 0 {name=l25 lab=VDD}
-C {lab_pin.sym} 2420 0 0 0 {name=l26 lab=VDD}
-T {weak pull-up, 0.2 to 0.4 uA} 2340 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 0 0 0 {name=MS3 w=1u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 -30 0 0 {name=l27 lab=kick}
-C {lab_pin.sym} 2780 0 0 0 {name=l28 lab=vbn}
-C {lab_pin.sym} 2820 30 0 0 {name=l29 lab=VSS}
-C {lab_pin.sym} 2820 0 0 0 {name=l30 lab=VSS}
-T {releases the kick once vbn is up} 2740 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=MP3 w=1.5u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 330 0 0 {name=l31 lab=vbnc}
-C {lab_pin.sym} -20 300 0 0 {name=l32 lab=vbp}
-C {lab_pin.sym} 20 270 0 0 {name=l33 lab=VDD}
-C {lab_pin.sym} 20 300 0 0 {name=l34 lab=VDD}
-T {2.5 uA branch} -60 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=MN3 w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 270 0 0 {name=l35 lab=vbnc}
-C {lab_pin.sym} 380 300 0 0 {name=l36 lab=vbnc}
-C {lab_pin.sym} 420 330 0 0 {name=l37 lab=nsrc}
-C {lab_pin.sym} 420 300 0 0 {name=l38 lab=VSS}
-T {cascode replica, 5 uA/um at L 0.5u} 340 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 300 0 0 {name=R2 w=0.5e-6 l=154u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 800 270 0 0 {name=l39 lab=nsrc}
-C {lab_pin.sym} 800 330 0 0 {name=l40 lab=VSS}
-T {80 kOhm, sink Vds about 0.2 V} 740 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=MP4 w=1u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 330 0 0 {name=l41 lab=vbpc}
-C {lab_pin.sym} 1180 300 0 0 {name=l42 lab=vbpc}
-C {lab_pin.sym} 1220 270 0 0 {name=l43 lab=VDD}
-C {lab_pin.sym} 1220 300 0 0 {name=l44 lab=VDD}
-T {half of the OTA's 2u/1u reference at half current} 1140 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 300 0 0 {name=MN4 w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 270 0 0 {name=l45 lab=vbpc}
-C {lab_pin.sym} 1580 300 0 0 {name=l46 lab=vbn}
-C {lab_pin.sym} 1620 330 0 0 {name=l47 lab=VSS}
-C {lab_pin.sym} 1620 300 0 0 {name=l48 lab=VSS}
-T {5 uA branch} 1540 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2000 300 0 0 {name=R4 w=0.5e-6 l=315u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2000 270 0 0 {name=l49 lab=VDD}
-C {lab_pin.sym} 2000 330 0 0 {name=l50 lab=tail}
-T {160 kOhm, tail Vsd 0.2 V at ss_cold} 1940 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 300 0 0 {name=MP5 w=1u l=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 330 0 0 {name=l51 lab=cmref}
-C {lab_pin.sym} 2380 300 0 0 {name=l52 lab=cmref}
-C {lab_pin.sym} 2420 270 0 0 {name=l53 lab=tail}
-C {lab_pin.sym} 2420 300 0 0 {name=l54 lab=tail}
-T {OTA1 input pair replica, 2.5 uA/um, bulk on source} 2340 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 300 0 0 {name=MN5 w=2.3u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 270 0 0 {name=l55 lab=cmref}
-C {lab_pin.sym} 2780 300 0 0 {name=l56 lab=vbn}
-C {lab_pin.sym} 2820 330 0 0 {name=l57 lab=VSS}
-C {lab_pin.sym} 2820 300 0 0 {name=l58 lab=VSS}
-T {sinks both replica branches, 5 uA} 2740 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MP9 w=1.5u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 630 0 0 {name=l59 lab=shift}
-C {lab_pin.sym} -20 600 0 0 {name=l60 lab=vbp}
-C {lab_pin.sym} 20 570 0 0 {name=l61 lab=VDD}
-C {lab_pin.sym} 20 600 0 0 {name=l62 lab=VDD}
-T {2.5 uA into the level shift} -60 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 600 0 0 {name=MN10 w=1u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 570 0 0 {name=l63 lab=shift}
-C {lab_pin.sym} 380 600 0 0 {name=l64 lab=shift}
-C {lab_pin.sym} 420 630 0 0 {name=l65 lab=cmref}
-C {lab_pin.sym} 420 600 0 0 {name=l66 lab=VSS}
-T {follower replica, lifts cmref by one Vgs} 340 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=MN11 w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 570 0 0 {name=l67 lab=VDD}
-C {lab_pin.sym} 780 600 0 0 {name=l68 lab=shift}
-C {lab_pin.sym} 820 630 0 0 {name=l69 lab=vcmi}
-C {lab_pin.sym} 820 600 0 0 {name=l70 lab=VSS}
-T {vcmi follower, same density as MN10} 740 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 600 0 0 {name=MN12 w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 570 0 0 {name=l71 lab=vcmi}
-C {lab_pin.sym} 1180 600 0 0 {name=l72 lab=vbn}
-C {lab_pin.sym} 1220 630 0 0 {name=l73 lab=VSS}
-C {lab_pin.sym} 1220 600 0 0 {name=l74 lab=VSS}
-T {5 uA follower bias} 1140 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 600 0 0 {name=C1 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1600 570 0 0 {name=l75 lab=vcmi}
-C {lab_pin.sym} 1600 630 0 0 {name=l76 lab=VSS}
-T {2 pF holds vcmi against the summing-node switches} 1540 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2000 600 0 0 {name=R5 w=0.5e-6 l=1000u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2000 570 0 0 {name=l77 lab=VDD}
-C {lab_pin.sym} 2000 630 0 0 {name=l78 lab=vcmo}
-T {520 kOhm, 1.2 uA divider} 1940 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2400 600 0 0 {name=R6 w=0.5e-6 l=1000u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2400 570 0 0 {name=l79 lab=vcmo}
-C {lab_pin.sym} 2400 630 0 0 {name=l80 lab=VSS}
-T {matched to R5} 2340 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2800 600 0 0 {name=C2 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2800 570 0 0 {name=l81 lab=vcmo}
-C {lab_pin.sym} 2800 630 0 0 {name=l82 lab=VSS}
-T {2 pF against CMFB charge} 2740 660 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=MP6 w=1.5u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 930 0 0 {name=l83 lab=sense}
-C {lab_pin.sym} -20 900 0 0 {name=l84 lab=vbp}
-C {lab_pin.sym} 20 870 0 0 {name=l85 lab=VDD}
-C {lab_pin.sym} 20 900 0 0 {name=l86 lab=VDD}
-T {2.5 uA mirror of Iref} -60 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 900 0 0 {name=MN6 w=4u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 870 0 0 {name=l87 lab=sense}
-C {lab_pin.sym} 380 900 0 0 {name=l88 lab=vbn}
-C {lab_pin.sym} 420 930 0 0 {name=l89 lab=dsrc}
-C {lab_pin.sym} 420 900 0 0 {name=l90 lab=VSS}
-T {MN2 replica at a quarter width} 340 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 900 0 0 {name=RD w=0.5e-6 l=109u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 800 870 0 0 {name=l91 lab=dsrc}
-C {lab_pin.sym} 800 930 0 0 {name=l92 lab=VSS}
-T {6.3 x R1 at a quarter of Iref, trips near half of Iref} 740 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 900 0 0 {name=MN7 w=0.15u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 870 0 0 {name=l93 lab=sense}
-C {lab_pin.sym} 1180 900 0 0 {name=l94 lab=kick}
-C {lab_pin.sym} 1220 930 0 0 {name=l95 lab=VSS}
-C {lab_pin.sym} 1220 900 0 0 {name=l96 lab=VSS}
-T {holds ready low until the core starts} 1140 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 900 0 0 {name=MP7 w=0.3u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 930 0 0 {name=l97 lab=senseb}
-C {lab_pin.sym} 1580 900 0 0 {name=l98 lab=sense}
-C {lab_pin.sym} 1620 870 0 0 {name=l99 lab=VDD}
-C {lab_pin.sym} 1620 900 0 0 {name=l100 lab=VDD}
-T {long first inverter, low crowbar} 1540 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 900 0 0 {name=MN8 w=0.15u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 870 0 0 {name=l101 lab=senseb}
-C {lab_pin.sym} 1980 900 0 0 {name=l102 lab=sense}
-C {lab_pin.sym} 2020 930 0 0 {name=l103 lab=VSS}
-C {lab_pin.sym} 2020 900 0 0 {name=l104 lab=VSS}
-T {long first inverter} 1940 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 900 0 0 {name=MP8 w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 930 0 0 {name=l105 lab=ready}
-C {lab_pin.sym} 2380 900 0 0 {name=l106 lab=senseb}
-C {lab_pin.sym} 2420 870 0 0 {name=l107 lab=VDD}
-C {lab_pin.sym} 2420 900 0 0 {name=l108 lab=VDD}
-T {output driver} 2340 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 900 0 0 {name=MN9 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 870 0 0 {name=l109 lab=ready}
-C {lab_pin.sym} 2780 900 0 0 {name=l110 lab=senseb}
-C {lab_pin.sym} 2820 930 0 0 {name=l111 lab=VSS}
-C {lab_pin.sym} 2820 900 0 0 {name=l112 lab=VSS}
-T {output driver} 2740 960 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1200 0 0 {name=C3 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 1170 0 0 {name=l113 lab=vbp}
-C {lab_pin.sym} 0 1230 0 0 {name=l114 lab=VDD}
-T {0.5 pF against kickback} -60 1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 1200 0 0 {name=C4 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 400 1170 0 0 {name=l115 lab=vbn}
-C {lab_pin.sym} 400 1230 0 0 {name=l116 lab=VSS}
-T {0.5 pF against kickback} 340 1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 1200 0 0 {name=C5 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 800 1170 0 0 {name=l117 lab=vbpc}
-C {lab_pin.sym} 800 1230 0 0 {name=l118 lab=VDD}
-T {0.5 pF against kickback} 740 1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 1200 0 0 {name=C6 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 1170 0 0 {name=l119 lab=vbnc}
-C {lab_pin.sym} 1200 1230 0 0 {name=l120 lab=VSS}
-T {0.5 pF against kickback} 1140 1260 0 0 0.2 0.2 {}
-C {capa.sym} 1600 1200 0 0 {name=CW1 m=1 value=2f}
-C {lab_pin.sym} 1600 1170 0 0 {name=l121 lab=vbp}
-C {lab_pin.sym} 1600 1230 0 0 {name=l122 lab=VSS}
-T {wire estimate} 1540 1260 0 0 0.2 0.2 {}
-C {capa.sym} 2000 1200 0 0 {name=CW2 m=1 value=2f}
-C {lab_pin.sym} 2000 1170 0 0 {name=l123 lab=vbn}
-C {lab_pin.sym} 2000 1230 0 0 {name=l124 lab=VSS}
-T {wire estimate} 1940 1260 0 0 0.2 0.2 {}
-C {capa.sym} 2400 1200 0 0 {name=CW3 m=1 value=2f}
-C {lab_pin.sym} 2400 1170 0 0 {name=l125 lab=vbpc}
-C {lab_pin.sym} 2400 1230 0 0 {name=l126 lab=VSS}
-T {wire estimate} 2340 1260 0 0 0.2 0.2 {}
-C {capa.sym} 2800 1200 0 0 {name=CW4 m=1 value=2f}
-C {lab_pin.sym} 2800 1170 0 0 {name=l127 lab=vbnc}
-C {lab_pin.sym} 2800 1230 0 0 {name=l128 lab=VSS}
-T {wire estimate} 2740 1260 0 0 0.2 0.2 {}
-C {capa.sym} 0 1500 0 0 {name=CW5 m=1 value=2f}
-C {lab_pin.sym} 0 1470 0 0 {name=l129 lab=vcmo}
-C {lab_pin.sym} 0 1530 0 0 {name=l130 lab=VSS}
-T {wire estimate} -60 1560 0 0 0.2 0.2 {}
-C {capa.sym} 400 1500 0 0 {name=CW6 m=1 value=2f}
-C {lab_pin.sym} 400 1470 0 0 {name=l131 lab=vcmi}
-C {lab_pin.sym} 400 1530 0 0 {name=l132 lab=VSS}
-T {wire estimate} 340 1560 0 0 0.2 0.2 {}
-C {capa.sym} 800 1500 0 0 {name=CW7 m=1 value=2f}
-C {lab_pin.sym} 800 1470 0 0 {name=l133 lab=ready}
-C {lab_pin.sym} 800 1530 0 0 {name=l134 lab=VSS}
-T {wire estimate} 740 1560 0 0 0.2 0.2 {}
-C {capa.sym} 1200 1500 0 0 {name=CW8 m=1 value=2f}
-C {lab_pin.sym} 1200 1470 0 0 {name=l135 lab=degen}
-C {lab_pin.sym} 1200 1530 0 0 {name=l136 lab=VSS}
-T {wire estimate} 1140 1560 0 0 0.2 0.2 {}
-C {capa.sym} 1600 1500 0 0 {name=CW9 m=1 value=2f}
-C {lab_pin.sym} 1600 1470 0 0 {name=l137 lab=kick}
-C {lab_pin.sym} 1600 1530 0 0 {name=l138 lab=VSS}
-T {wire estimate} 1540 1560 0 0 0.2 0.2 {}
-C {capa.sym} 2000 1500 0 0 {name=CW10 m=1 value=2f}
-C {lab_pin.sym} 2000 1470 0 0 {name=l139 lab=nsrc}
-C {lab_pin.sym} 2000 1530 0 0 {name=l140 lab=VSS}
-T {wire estimate} 1940 1560 0 0 0.2 0.2 {}
-C {capa.sym} 2400 1500 0 0 {name=CW11 m=1 value=2f}
-C {lab_pin.sym} 2400 1470 0 0 {name=l141 lab=tail}
-C {lab_pin.sym} 2400 1530 0 0 {name=l142 lab=VSS}
-T {wire estimate} 2340 1560 0 0 0.2 0.2 {}
-C {capa.sym} 2800 1500 0 0 {name=CW12 m=1 value=2f}
-C {lab_pin.sym} 2800 1470 0 0 {name=l143 lab=cmref}
-C {lab_pin.sym} 2800 1530 0 0 {name=l144 lab=VSS}
-T {wire estimate} 2740 1560 0 0 0.2 0.2 {}
-C {capa.sym} 0 1800 0 0 {name=CW13 m=1 value=2f}
-C {lab_pin.sym} 0 1770 0 0 {name=l145 lab=shift}
-C {lab_pin.sym} 0 1830 0 0 {name=l146 lab=VSS}
-T {wire estimate} -60 1860 0 0 0.2 0.2 {}
-C {capa.sym} 400 1800 0 0 {name=CW14 m=1 value=2f}
-C {lab_pin.sym} 400 1770 0 0 {name=l147 lab=sense}
-C {lab_pin.sym} 400 1830 0 0 {name=l148 lab=VSS}
-T {wire estimate} 340 1860 0 0 0.2 0.2 {}
-C {capa.sym} 800 1800 0 0 {name=CW15 m=1 value=2f}
-C {lab_pin.sym} 800 1770 0 0 {name=l149 lab=senseb}
-C {lab_pin.sym} 800 1830 0 0 {name=l150 lab=VSS}
-T {wire estimate} 740 1860 0 0 0.2 0.2 {}
-C {capa.sym} 1200 1800 0 0 {name=CW16 m=1 value=2f}
-C {lab_pin.sym} 1200 1770 0 0 {name=l151 lab=dsrc}
-C {lab_pin.sym} 1200 1830 0 0 {name=l152 lab=VSS}
-T {wire estimate} 1140 1860 0 0 0.2 0.2 {}
+T {Bias generator} -400 -460 0 0 0.4 0.4 {}
+C {iopin.sym} -400 -300 2 0 {name=p1 lab=VDD}
+C {iopin.sym} -400 400 2 0 {name=p2 lab=VSS}
+C {opin.sym} -400 -250 2 0 {name=p3 lab=vbp}
+C {opin.sym} 3520 -60 0 0 {name=p4 lab=vbpc}
+C {opin.sym} 3120 -100 0 0 {name=p5 lab=vbnc}
+C {opin.sym} -400 0 2 0 {name=p6 lab=vbn}
+C {opin.sym} 4100 0 0 0 {name=p7 lab=vcmo}
+C {opin.sym} 5620 30 0 0 {name=p8 lab=vcmi}
+C {opin.sym} 2820 0 0 0 {name=p9 lab=ready}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -200 0 1 {name=MP1 w=6u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MP1: mirror of MP2 into the vbn diode} 25 -210 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 1 {name=MN1 w=4u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MN1: vbn diode, the OTA sinks' reference at 10 uA} 80 145 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -200 0 0 {name=MP2 w=6u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MP2: vbp diode, the OTA sources' reference at 10 uA} 375 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=MN2 w=16u l=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MN2: K = 4 against MN1} 375 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 320 300 0 0 {name=R1 w=0.5e-6 l=15.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {R1: 15.5 um sets Iref 10.4 uA at tt, with 0.6 ns of settling margin at ss_cold} 450 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 100 0 0 {name=MS1 w=0.3u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MS1: pulls vbp down while the core is off} 1375 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -200 0 0 {name=MS2 w=0.15u l=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MS2: weak pull-up, 0.2 to 0.4 uA} 1075 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 100 0 0 {name=MS3 w=1u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MS3: releases the kick once vbn is up} 980 145 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -200 0 0 {name=MP3 w=1.5u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MP3: 2.5 uA branch} 3075 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 100 0 0 {name=MN3 w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MN3: cascode replica, 5 uA/um at L 0.5u} 3075 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3020 300 0 0 {name=R2 w=0.5e-6 l=154u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {R2: 80 kOhm, sink Vds about 0.2 V} 3150 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3400 -200 0 0 {name=MP4 w=1u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MP4: half of the OTA's 2u/1u reference at half current} 3475 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 100 0 0 {name=MN4 w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MN4: 5 uA branch} 3475 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4620 -230 0 1 {name=R4 w=0.5e-6 l=315u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {R4: 160 kOhm, tail Vsd 0.2 V at ss_cold} 4750 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4600 -120 0 0 {name=MP5 w=1u l=0.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MP5: OTA1 input pair replica, 2.5 uA/um, bulk on source} 4675 -130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4600 150 0 0 {name=MN5 w=2.3u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MN5: sinks both replica branches, 5 uA} 4675 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5000 -200 0 0 {name=MP9 w=1.5u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MP9: 2.5 uA into the level shift} 5075 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5000 -60 0 0 {name=MN10 w=1u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MN10: follower replica, lifts cmref by one Vgs} 5075 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5400 -60 0 0 {name=MN11 w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MN11: vcmi follower, same density as MN10} 5475 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5400 150 0 0 {name=MN12 w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MN12: 5 uA follower bias} 5475 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 5520 60 0 0 {name=C1 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+T {C1: 2 pF holds vcmi against the summing-node switches} 5535 105 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3900 -100 0 0 {name=R5 w=0.5e-6 l=1000u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {R5: 520 kOhm, 1.2 uA divider} 4030 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3900 100 0 0 {name=R6 w=0.5e-6 l=1000u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {R6: matched to R5} 4030 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 4000 30 0 0 {name=C2 model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+T {C2: 2 pF against CMFB charge} 4120 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2050 -200 0 0 {name=MP6 w=1.5u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MP6: 2.5 uA mirror of Iref} 2125 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2050 100 0 0 {name=MN6 w=4u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MN6: MN2 replica at a quarter width} 2090 145 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2070 300 0 0 {name=RD w=0.5e-6 l=109u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {RD: 7.0 x R1 at a quarter of Iref} 2200 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 200 0 0 {name=MN7 w=0.15u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MN7: holds ready low until the core starts} 1775 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -70 0 0 {name=MP7 w=0.3u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MP7: long first inverter, low crowbar} 2375 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 70 0 0 {name=MN8 w=0.15u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MN8: long first inverter} 2375 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -70 0 0 {name=MP8 w=0.6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MP8: output driver} 2675 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 70 0 0 {name=MN9 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MN9: output driver} 2675 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 450 -110 0 0 {name=C3 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+T {C3: 0.5 pF against kickback} 465 -65 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -300 30 0 0 {name=C4 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+T {C4: 0.5 pF against kickback} -285 75 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3480 -30 0 0 {name=C5 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+T {C5: 0.5 pF against kickback} 3495 15 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3080 -70 0 0 {name=C6 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+T {C6: 0.5 pF against kickback} 3095 -25 0 0 0.2 0.2 {}
+N -400 -300 80 -300 {lab=VDD}
+N 80 -300 320 -300 {lab=VDD}
+N 320 -300 1020 -300 {lab=VDD}
+N 1020 -300 2070 -300 {lab=VDD}
+N 2070 -300 2320 -300 {lab=VDD}
+N 2320 -300 2620 -300 {lab=VDD}
+N 2620 -300 3020 -300 {lab=VDD}
+N 3020 -300 3420 -300 {lab=VDD}
+N 3420 -300 3900 -300 {lab=VDD}
+N 3900 -300 4620 -300 {lab=VDD}
+N 4620 -300 5020 -300 {lab=VDD}
+N 5020 -300 5420 -300 {lab=VDD}
+N -400 400 80 400 {lab=VSS}
+N 80 400 320 400 {lab=VSS}
+N 320 400 1020 400 {lab=VSS}
+N 1020 400 1320 400 {lab=VSS}
+N 1320 400 1720 400 {lab=VSS}
+N 1720 400 2070 400 {lab=VSS}
+N 2070 400 2320 400 {lab=VSS}
+N 2320 400 2620 400 {lab=VSS}
+N 2620 400 3020 400 {lab=VSS}
+N 3020 400 3420 400 {lab=VSS}
+N 3420 400 3900 400 {lab=VSS}
+N 3900 400 4620 400 {lab=VSS}
+N 4620 400 5420 400 {lab=VSS}
+N 80 -230 80 -300 {lab=VDD}
+N 320 -230 320 -300 {lab=VDD}
+N 80 130 80 400 {lab=VSS}
+N 320 330 320 400 {lab=VSS}
+N 120 -200 160 -200 {lab=vbp}
+N 160 -200 200 -200 {lab=vbp}
+N 200 -200 280 -200 {lab=vbp}
+N 200 -200 200 -140 {lab=vbp}
+N 200 -140 320 -140 {lab=vbp}
+N 320 -170 320 -140 {lab=vbp}
+N 320 -140 320 70 {lab=vbp}
+N 120 100 200 100 {lab=vbn}
+N 200 100 280 100 {lab=vbn}
+N 200 100 200 40 {lab=vbn}
+N 200 40 80 40 {lab=vbn}
+N 80 -170 80 0 {lab=vbn}
+N 80 0 80 40 {lab=vbn}
+N 80 40 80 70 {lab=vbn}
+N 320 130 320 200 {lab=degen}
+N 320 200 320 270 {lab=degen}
+N 160 -200 160 -250 {lab=vbp}
+N 160 -250 -400 -250 {lab=vbp}
+N 80 0 -300 0 {lab=vbn}
+N -300 0 -400 0 {lab=vbn}
+N 1020 -230 1020 -300 {lab=VDD}
+N 1020 130 1020 400 {lab=VSS}
+N 1320 130 1320 400 {lab=VSS}
+N 1020 -170 1020 -60 {lab=kick}
+N 1020 -60 1020 20 {lab=kick}
+N 1020 20 1020 70 {lab=kick}
+N 320 -140 450 -140 {lab=vbp}
+N 450 -140 1320 -140 {lab=vbp}
+N 1320 -140 1320 70 {lab=vbp}
+N 1020 20 1140 20 {lab=kick}
+N 1140 20 1140 100 {lab=kick}
+N 1140 100 1280 100 {lab=kick}
+N 1140 100 1140 200 {lab=kick}
+N 1140 200 1680 200 {lab=kick}
+N 1720 230 1720 400 {lab=VSS}
+N 1720 170 1720 30 {lab=sense}
+N 1720 30 2070 30 {lab=sense}
+N 2070 -230 2070 -300 {lab=VDD}
+N 2070 330 2070 400 {lab=VSS}
+N 2070 -170 2070 -100 {lab=sense}
+N 2070 -100 2070 0 {lab=sense}
+N 2070 0 2070 30 {lab=sense}
+N 2070 30 2070 70 {lab=sense}
+N 2070 130 2070 200 {lab=dsrc}
+N 2070 200 2070 270 {lab=dsrc}
+N 2320 -100 2320 -300 {lab=VDD}
+N 2320 100 2320 400 {lab=VSS}
+N 2280 -70 2280 0 {lab=sense}
+N 2280 0 2280 70 {lab=sense}
+N 2320 -40 2320 0 {lab=senseb}
+N 2320 0 2320 40 {lab=senseb}
+N 2620 -100 2620 -300 {lab=VDD}
+N 2620 100 2620 400 {lab=VSS}
+N 2580 -70 2580 0 {lab=senseb}
+N 2580 0 2580 70 {lab=senseb}
+N 2620 -40 2620 0 {lab=ready}
+N 2620 0 2620 40 {lab=ready}
+N 2070 0 2280 0 {lab=sense}
+N 2320 0 2450 0 {lab=senseb}
+N 2450 0 2580 0 {lab=senseb}
+N 2620 0 2820 0 {lab=ready}
+N 3020 -230 3020 -300 {lab=VDD}
+N 3020 330 3020 400 {lab=VSS}
+N 3020 -170 3020 -100 {lab=vbnc}
+N 3020 -100 3020 40 {lab=vbnc}
+N 3020 40 3020 70 {lab=vbnc}
+N 2980 100 2980 40 {lab=vbnc}
+N 2980 40 3020 40 {lab=vbnc}
+N 3020 130 3020 200 {lab=nsrc}
+N 3020 200 3020 270 {lab=nsrc}
+N 3020 -100 3080 -100 {lab=vbnc}
+N 3080 -100 3120 -100 {lab=vbnc}
+N 3420 -230 3420 -300 {lab=VDD}
+N 3420 130 3420 400 {lab=VSS}
+N 3420 -170 3420 -140 {lab=vbpc}
+N 3420 -140 3420 -60 {lab=vbpc}
+N 3420 -60 3420 70 {lab=vbpc}
+N 3380 -200 3380 -140 {lab=vbpc}
+N 3380 -140 3420 -140 {lab=vbpc}
+N 3420 -60 3480 -60 {lab=vbpc}
+N 3480 -60 3520 -60 {lab=vbpc}
+N 3900 -130 3900 -300 {lab=VDD}
+N 3900 130 3900 400 {lab=VSS}
+N 3900 -70 3900 0 {lab=vcmo}
+N 3900 0 3900 70 {lab=vcmo}
+N 3900 0 4000 0 {lab=vcmo}
+N 4000 0 4100 0 {lab=vcmo}
+N 4620 -260 4620 -300 {lab=VDD}
+N 4620 180 4620 400 {lab=VSS}
+N 4620 -200 4620 -175 {lab=tail}
+N 4620 -175 4620 -150 {lab=tail}
+N 4620 -120 4640 -120 {lab=tail}
+N 4640 -120 4640 -150 {lab=tail}
+N 4640 -150 4640 -175 {lab=tail}
+N 4640 -175 4620 -175 {lab=tail}
+N 4580 -120 4580 -60 {lab=cmref}
+N 4580 -60 4620 -60 {lab=cmref}
+N 4620 -90 4620 -60 {lab=cmref}
+N 4620 -60 4620 20 {lab=cmref}
+N 4620 20 4620 60 {lab=cmref}
+N 4620 60 4620 120 {lab=cmref}
+N 5020 -230 5020 -300 {lab=VDD}
+N 5020 -170 5020 -130 {lab=shift}
+N 5020 -130 5020 -90 {lab=shift}
+N 4980 -60 4980 -130 {lab=shift}
+N 4980 -130 5020 -130 {lab=shift}
+N 5020 -30 5020 20 {lab=cmref}
+N 5020 20 4620 20 {lab=cmref}
+N 5020 -130 5250 -130 {lab=shift}
+N 5250 -130 5320 -130 {lab=shift}
+N 5320 -130 5320 -60 {lab=shift}
+N 5320 -60 5380 -60 {lab=shift}
+N 5420 -90 5420 -300 {lab=VDD}
+N 5420 180 5420 400 {lab=VSS}
+N 5420 -30 5420 30 {lab=vcmi}
+N 5420 30 5420 120 {lab=vcmi}
+N 5420 30 5520 30 {lab=vcmi}
+N 5520 30 5620 30 {lab=vcmi}
+C {lab_pin.sym} 80 -200 0 0 {name=l1 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 320 -200 2 0 {name=l2 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 80 100 0 0 {name=l3 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 100 2 0 {name=l4 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 320 200 0 0 {name=l5 sig_type=std_logic lab=degen}
+C {lab_pin.sym} -300 60 2 0 {name=l6 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 450 -80 2 0 {name=l7 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1020 -200 2 0 {name=l8 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 980 -200 0 0 {name=l9 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 100 2 0 {name=l10 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 980 100 0 0 {name=l11 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1320 100 2 0 {name=l12 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 1020 -60 0 0 {name=l13 sig_type=std_logic lab=kick}
+C {lab_pin.sym} 1720 200 2 0 {name=l14 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2070 -200 2 0 {name=l15 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2030 -200 0 0 {name=l16 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2070 100 2 0 {name=l17 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2030 100 0 0 {name=l18 sig_type=std_logic lab=vbn}
+C {lab_wire.sym} 2070 -100 0 0 {name=l19 sig_type=std_logic lab=sense}
+C {lab_wire.sym} 2070 200 0 0 {name=l20 sig_type=std_logic lab=dsrc}
+C {lab_pin.sym} 2320 -70 2 0 {name=l21 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2320 70 2 0 {name=l22 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2620 -70 2 0 {name=l23 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2620 70 2 0 {name=l24 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 2450 0 0 0 {name=l25 sig_type=std_logic lab=senseb}
+C {lab_pin.sym} 3020 -200 2 0 {name=l26 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2980 -200 0 0 {name=l27 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 3020 100 2 0 {name=l28 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 3020 200 0 0 {name=l29 sig_type=std_logic lab=nsrc}
+C {lab_pin.sym} 3080 -40 2 0 {name=l30 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3420 -200 2 0 {name=l31 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3420 100 2 0 {name=l32 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3380 100 0 0 {name=l33 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 3480 0 2 0 {name=l34 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4000 60 2 0 {name=l35 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4620 150 2 0 {name=l36 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4580 150 0 0 {name=l37 sig_type=std_logic lab=vbn}
+C {lab_wire.sym} 4640 -150 0 0 {name=l38 sig_type=std_logic lab=tail}
+C {lab_wire.sym} 4620 60 0 0 {name=l39 sig_type=std_logic lab=cmref}
+C {lab_pin.sym} 5020 -200 2 0 {name=l40 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4980 -200 0 0 {name=l41 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 5020 -60 2 0 {name=l42 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 5250 -130 0 0 {name=l43 sig_type=std_logic lab=shift}
+C {lab_pin.sym} 5420 -60 2 0 {name=l44 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5420 150 2 0 {name=l45 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5380 150 0 0 {name=l46 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 5520 90 2 0 {name=l47 sig_type=std_logic lab=VSS}

@@ -185,7 +185,41 @@ The attempts were single runs of ``int1_settle`` with the extracted integrator, 
 third through a bias netlist copy with the shorter resistor. The current spread of the
 bias cell over corners (OTA1 draws 97 uA at ss_cold and 275 uA at ff_hot) is what leaves
 no room: a reference that holds the OTA's current over corners, or shorter array wiring
-to the summing nodes, must come next. The row stays in ``signoff/pending`` at 27.1 ns.
+to the summing nodes, must come next.
+
+With the bias cell drawn as well, the row read 26.71 ns at ss_cold and OTA1's gain at
+ff_hot 53.77 dB, which left room between the first and third attempts. R1 was tried at
+16, 15.5 and 15 um, each as a drawn bias cell (DRC and LVS clean) in single runs:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - R1
+     - settle_integrate, ss_cold
+     - OTA1 gain, ff_hot
+     - OTA1 gain, ff, 1.08 V, 85 C
+   * - 17 um
+     - 26.71 ns
+     - 53.77 dB
+     - 42.1 dB
+   * - 16 um
+     - 25.56 ns
+     - 52.91 dB
+     - not run
+   * - 15.5 um
+     - 24.41 ns
+     - 51.96 dB
+     - 33.6 dB
+   * - 15 um
+     - 23.43 ns
+     - 50.74 dB
+     - 30.9 dB
+
+R1 is now 15.5 um (Iref 10.4 uA at tt, 6.9 uA at ss_cold, 15.6 uA at ff_hot), which
+meets both rows with 0.6 ns and 2 dB to spare; the phase margins and start-up did not
+move by more than 2 degrees and 0 us. The gain at the fast, hot, low-supply crossing
+falls further and stays listed in ``signoff/pending``.
 
 Capacitor ratios of the drawn first integrator
 ----------------------------------------------

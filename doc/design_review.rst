@@ -207,4 +207,6 @@ over-range and ramp runs used reltol 1e-3, before the whole-circuit decks moved 
        settling at ss_cold_lv, 26.96 ns (as ss_cold). OTA1 gain 55.0 to 56.8 dB elsewhere,
        settling 13.6 to 20.7 ns, phase margins 87.6 deg or more, comparator, phases and
        bias start-up without error.
-     - OTA1 gain at ff_hot_lv and the settling are in ``signoff/pending``
+     - OTA1 gain at ff_hot_lv and the settling are in ``signoff/pending``. With the bias
+       cell drawn and R1 at 15.5 um the gain there is 33.6 dB (a single ``ota1_dc`` run,
+       doc/design_notes.rst); the crossing sweep was not rerun as a whole.

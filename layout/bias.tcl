@@ -367,7 +367,7 @@ vwire metal2 [rx 30] [head 62.5 -1] [expr {$y - 0.15}] 0.3
 stack [rx 30] $y 2 4
 riser vcmo [rx 30] $y
 
-# R4 5 x 63 um, R2 4 x 38.5 um, RD 2 x 54.5 um, R1 17 um
+# R4 5 x 63 um, R2 4 x 38.5 um, RD 2 x 54.5 um, R1 15.5 um
 chain {32 33 34 35 36} 63 -1 m2
 rail 63 32 -1
 headriser tail 63 36 1
@@ -377,9 +377,9 @@ headriser nsrc 38.5 40 1
 chain {41 42} 54.5 1 m2
 rail 54.5 41 1
 headriser dsrc 54.5 42 1
-chain {43} 17 1 m2
-rail 17 43 1
-headriser degen 17 43 -1
+chain {43} 15.5 1 m2
+rail 15.5 43 1
+headriser degen 15.5 43 -1
 
 # MIM capacitors over the resistors, bottom plates on the supplies
 # The generator clamps a side to 30 um unless its limits are raised

@@ -57,6 +57,9 @@ def transitions(inputs, codes):
     if step <= 0 or np.any(np.abs(steps - step) > 1e-3 * step):
         raise LinearityError("the sweep inputs are not a uniform rising grid")
 
+    if codes.min() == codes.max():
+        raise LinearityError(f"every input of the sweep gave code {codes[0]}")
+
     # A converter whose code falls as the input rises has a swapped sign
     slope = np.polyfit(inputs, codes, 1)[0]
     if slope <= 0:

@@ -93,6 +93,13 @@ def test_swapped_sign_is_caught():
         linearity.dnl_inl(inputs, -codes)
 
 
+def test_stuck_code_is_caught():
+    print("one code over the whole sweep")
+    inputs, codes = sweep()
+    with pytest.raises(linearity.LinearityError, match="every input"):
+        linearity.dnl_inl(inputs, np.full_like(codes, 2047))
+
+
 def test_transfer_file_round_trip(tmp_path):
     print("sweep written and read back")
     inputs, codes = sweep(bow(1.5))
