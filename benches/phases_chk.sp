@@ -195,7 +195,9 @@ while k < 9
   while j < 6
     if abs(got[j] / vsup - want[j]) > 0.1
       let errors = errors + 1
-      echo "cycle $&k: output $&j is $&got[j] V, expected level $&want[j]"
+      let gotj = got[j]
+      let wantj = want[j]
+      echo "cycle $&k: output $&j is $&gotj V, expected level $&wantj"
     end
     let j = j + 1
   end

@@ -245,8 +245,8 @@ r = 2.447, with +0.3 V within 0.01 mV of a transition, so the layout was left as
 Flicker noise of OTA1
 ---------------------
 
-The noise bench (``noise``, at 85 C) gives 117 uV rms per normal-mode conversion at tt,
-126 uV at ff_hot and 91 uV at ss_cold, against 100 uV. kT/C of Cs1 is 19 to 20 uV and the
+The noise bench (``noise``, at 85 C) gave 117 uV rms per normal-mode conversion at tt,
+126 uV at ff_hot and 91 uV at ss_cold, against 100 uV, with R1 at 17 um. kT/C of Cs1 is 19 to 20 uV and the
 second stage 3 uV. OTA1's part is 89 to 125 uV, almost all of it flicker noise: the
 summing-node density is 35 uV/sqrt(Hz) at 1 Hz with its 1/f corner near 1 MHz, and the
 decimator passes noise below about fclk/N with unit weight, so each decade from 1 Hz
@@ -275,5 +275,21 @@ schematic):
 Four times the area on every current source takes off only a quarter, and the CMFB
 gate capacitance it adds would cut the common-mode loop gain. Meeting the row needs a
 new OTA1 sizing (current sources and input pair of several times their area, the CMFB
-divider rescaled) and a new OTA1 layout, so the row stays in ``signoff/pending`` at
-126 uV (ff_hot).
+divider rescaled) and a new OTA1 layout, so the row stays in ``signoff/pending``. With R1 at 15.5 um (settling
+on the extracted integrator, above) the currents rose and the CI run gives 125 uV at tt,
+137 uV at ff_hot and 95 uV at ss_cold.
+
+Planted circuit faults after the bias cell was drawn
+----------------------------------------------------
+
+The planted fault that removed the bias cell's start-up no longer applied once
+``cells/bias.sch`` was redrawn, and a patch to a drawn cell's schematic would not reach
+the simulations, which use its extraction. It is replaced by a slip in the phase
+generator (``tests/faults/dac_gate_uses_v.patch``: the VREFN-side DAC gate takes v in
+place of vb), caught by ``phase_gating``. Its first run voided ``phases_chk`` instead:
+the missing edge failed a measure that the deck already counts as an error, and the
+error message read vector elements that ngspice cannot expand. ``tfd`` is now listed in
+``may_fail`` and the message uses scalars. The comparator fault first made the model
+bench exit on the stuck transfer before any row got a value; the bench now leaves DNL
+and INL without a value in that case and reports the rest, so ``int1_swing`` reads
+0.665 V against 0.3 V.

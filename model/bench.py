@@ -92,9 +92,14 @@ def main():
     print("sweeping normal mode over +-0.45 V", flush=True)
     path, peak = linearity_sweep(params, corner.folder)
     report("x1_peak_v", round(peak, 4))
-    dnl, inl = linearity.worst(linearity.dnl_inl(*linearity.read_transfer(path)))
-    report("dnl_min_lsb", round(dnl, 3))
-    report("inl_max_lsb", round(inl, 3))
+    # A transfer without transitions has no DNL or INL: leave both rows without a value
+    # and go on, so that the figures that were measured still reach their rows
+    try:
+        dnl, inl = linearity.worst(linearity.dnl_inl(*linearity.read_transfer(path)))
+        report("dnl_min_lsb", round(dnl, 3))
+        report("inl_max_lsb", round(inl, 3))
+    except linearity.LinearityError as error:
+        print(f"model bench: no DNL or INL from {path}: {error}", file=sys.stderr)
 
     print("counting levels across +-VREF", flush=True)
     report("levels", levels(params))
