@@ -99,6 +99,10 @@ Known gaps
 - The reset residue (design notes, reset residue in fast mode) is not simulated, so a
   and b are zero. With the 8 um summing-node reset switches the core bench gave
   +-1014 codes at +-0.3 V at ss_cold, so the residue no longer moves a code.
+- At ss_cold the CI run's whole circuit gives fast-mode codes of 1006 and -1034 at
+  +0.3 and -0.3 V, where the model gives 1014 and -1014 (ff_hot and tt agree at 1014 and
+  -1014). Both codes lie one 32-cycle bin off, so the model misses an effect at ss_cold
+  that is large enough to move +-0.3 V across a transition. Its cause was not looked for. The agreement row is at tt only.
 - The settling of OTA1 in PHI1, when Cs2a samples x1, is not modelled.
 - Charge injection of the switches and the junction capacitance of the switches on the
   summing nodes are not in the capacitor reading.

@@ -64,16 +64,18 @@ sampling that stored code holds every offset behind the plate.
 
 ## Layout
 
-The first integrator (integ1) is drawn in Magic from the kit's device generators by
-three short scripts, `layout/ota1.tcl`, `layout/sw1.tcl` and `layout/integ1.tcl`, which
-place and wire every device by explicit coordinates. `make layout` builds them into
-`build/layout/`. The switches sit at the left, the capacitor array in the middle and
+The first integrator (integ1) and the bias generator are drawn in Magic from the kit's
+device generators by short scripts, `layout/ota1.tcl`, `layout/sw1.tcl`,
+`layout/integ1.tcl` and `layout/bias.tcl`, which place and wire every device by explicit
+coordinates. `make layout` builds them into `build/layout/`, and `layout/rppd_marks.py`
+adds the EXTBlock layer that Magic leaves off the rppd resistors. The switches sit at the left, the capacitor array in the middle and
 OTA1 at the right, so the input enters at the left edge and x1 leaves at the right.
 
 | Cell | Size | Content |
 |---|---|---|
 | integ1 | 462.2 x 114.3 um (52,834 um2 in signoff's figure) | sw1, the Cs1/Ci1 array and OTA1 |
 | ota1 | 72.0 x 45.6 um | Input pair interdigitated in finger pairs (D AA BB BB AA D) with a dummy at each end, every other pair mirrored about the cell's axis |
+| bias | 81.0 x 104.5 um (8,464.5 um2) | MN1/MN2 interdigitated with dummies (D MN2 MN2 MN1 MN2 MN2 D), MP1/MP2 as four units each (ABBAABBA), the vcmo divider R5/R6 interleaved segment by segment, the six cap_cmim over the resistors |
 | sw1 | 170.0 x 81.0 um | Switch halves mirrored about the axis, the two 150 um rppd divider resistors along the bottom |
 | array | 36 units of 125 fF in a 6 x 6 common-centroid core inside a ring of 28 dummy units | Cs1 in the centre square on the diagonals, the Ci1 halves mirrored about the centre line, top plates on TopMetal1 fingers and bottom plates on Metal4 under them |
 
@@ -83,41 +85,67 @@ GDS by `layout/plot.py` (`make doc/integ1_layout.png`).
 
 ![First integrator](doc/integ1_layout.png)
 
+## Model, noise and controller flow
+
+`model/loop.py` is the behavioural model of the loop and the decimator, with finite OTA
+gain and clipping from each OTA's DC transfer, linear and slewing settling, comparator
+offset and polarity, and seeded kT/C and OTA noise (equations in `doc/model.rst`). Its
+parameters come from block benches that the command bench `model` runs at each corner
+through signoff's header and netlist, so the drawn cells are simulated extracted, and
+from the capacitors of that netlist. The bench sweeps normal mode over +-0.45 V in steps
+of 0.05 LSB and takes DNL and INL from code density (`measure/linearity.py`).
+
+The bench `noise` estimates the input-referred noise of a conversion at 85 C from the
+summing-node .noise spectra of both OTAs and the sampled kT/C of Cs1 and Cs2, weighted by
+the decimator (`measure/noise.py`), and checks that the bias cell's rppd resistors make
+noise in .noise. The bench `agree` runs the whole circuit in fast mode at tt and the
+model with that corner's block parameters, and compares their codes.
+
+`make ctrl-flow` takes the controller through the kit's stock OpenROAD flow
+(`$FLOW_HOME`, platform ihp-sg13g2, `flow/config.mk` and `flow/constraint.sdc`), timed at
+the slow and fast corners with a 5% derate, and the bench `ctrl_flow` reports its route
+violations and slacks. The routed controller is 6,068 cells on a 438 um square at 40%
+utilization, most of it the 12-bit scaling.
+
+The datasheet is `doc/datasheet.md`.
+
 ## Results
 
-The figures below are from the CI run of `.ci/run` on a clean clone (28.5 min on eight
-cores). The first integrator (OTA1, its switches and the Cs1/Ci1 array) is simulated
-from its capacitance-only extraction in every bench that holds it. The bias cell, the
-second integrator, the comparator and the phases are schematics with estimated wire
-loads, and the controller runs in d_cosim. The full table is left in
-`build/signoff/incadc/spec/table.md`.
+The figures below are from the CI run of `.ci/run` on a clean clone of 5d12387 (54.7 min
+on eight cores, exit 0). `doc/datasheet.md` lists every row at every corner. The first integrator (OTA1,
+its switches and the Cs1/Ci1 array) and the bias cell are simulated from their
+capacitance-only extraction in every bench that holds them. The second integrator, the
+comparator and the phases are schematics with estimated wire loads, and the controller
+runs in d_cosim. DNL, INL, levels, swing and noise come from the behavioural model and
+its block benches. The full table is left in `build/signoff/incadc/spec/table.md`.
 
 | Row | Specification | Worst | Where |
 |---|---|---|---|
-| OTA1 DC gain over +-0.3 V output, extracted OTA1 | >= 50 dB | 54.7 dB | ff_hot |
-| First integrator settling, sampling phase, extracted | <= 25 ns | 23.5 ns | ss_cold |
-| First integrator settling, integration phase, extracted | <= 25 ns | 26.96 ns, missed | ss_cold |
-| OTA1 differential / common-mode phase margin | >= 60 / 45 deg | 88.2 / 92.3 deg | ff_hot / tt |
-| OTA2 differential / common-mode phase margin | >= 60 / 45 deg | 92.2 / 91.5 deg | ss_cold / ff_hot |
+| OTA1 DC gain over +-0.3 V output, extracted OTA1 and bias | >= 50 dB | 51.96 dB | ff_hot |
+| First integrator settling, sampling phase | <= 25 ns | 23.11 ns | ss_cold |
+| First integrator settling, integration phase | <= 25 ns | 24.41 ns | ss_cold |
+| OTA1 differential / common-mode phase margin | >= 60 / 45 deg | 88.7 / 92.1 deg | ff_hot / tt |
+| OTA2 differential / common-mode phase margin | >= 60 / 45 deg | 92.7 / 91.4 deg | ss_cold / ff_hot |
 | Bias start-up after 1 us and 100 us ramps | <= 5 us | 0 us | every corner |
 | Fast mode, calibrated code at 0 V, and two mismatch samples | -1 to +1 | 0 | every corner |
-| Fast mode, code at +0.3 V less 1024 / at -0.3 V plus 1024 | -32 to +32 | +18 / -18 | ff_hot / tt |
-| Normal mode, code at +0.3 V less 1024 | -12 to +12 | +1 | tt |
-| Analog power at 1.2 V, 16 MHz | <= 1.0 mW | 0.375 mW | tt |
+| Fast mode, code at +0.3 V less 1024 / at -0.3 V plus 1024 | -32 to +32 | -18 / -10 | ss_cold |
+| Normal mode, code at +0.3 V less 1024 | -12 to +12 | 0 | tt |
+| Analog power at 1.2 V, 16 MHz | <= 1.0 mW | 0.413 mW | tt |
+| DNL / INL over +-0.45 V, model | >= -0.9 / <= 2 LSB | -0.251 / 0.349 LSB | ff_hot / tt |
+| Distinct levels across +-VREF, model | >= 8192 | 34,664 | tt |
+| First-integrator peak output, model | <= 0.3 V | 0.264 V | ff_hot |
+| Input-referred noise at 85 C, estimate | <= 100 uV | 137 uV, missed | ff_hot |
+| Model against transistors, fast mode at tt | <= 1 code | 0 | tt |
 | Controller testbench failures, unknown outputs after reset (Icarus) | 0, 0 | 0, 0 | |
+| Controller route violations, setup / hold slack at slow and fast | 0, >= 0 ns | 0, 0.682 / 0.091 ns | slow / fast |
 
-The integration-phase settling at ss_cold misses its row on the extracted layout: the
-array wiring adds about 0.2 pF to each summing node and output. It stands in
-`signoff/pending` with its three attempts in `doc/design_notes.rst`. The fast-mode codes
-at +-0.3 V move by whole 32-cycle bins with the capacitor ratios, and the extracted
-wiring in parallel with Ci1 changes k1 by about 2.5%.
-
-The converter's model rows (DNL, INL, levels, first-integrator swing, noise, and the
-model's agreement with the transistors) and the controller's flow rows are not built
-yet and stand in `signoff/pending`. In `signoff/integ1.toml` DRC and LVS pass for
-integ1, ota1 and sw1, the planted layout fault (one Ci1 unit drawn on the wrong side)
-is caught by LVS, and OTA1's gain row reads "bias has no layout yet" because its bench
-takes its bias from the schematic bias cell.
+The noise estimate misses its row at tt (125 uV) and ff_hot. Almost all of it is flicker
+noise of OTA1's current sources, which the decimator passes below about fclk/N; the
+three sizings tried are in `doc/design_notes.rst`, and the row stands in
+`signoff/pending`. The Cs1 tracks of the drawn array add about 10% to Cs1 (k1 = 0.1346),
+so Cs2b is scaled to keep r at the decoder's 2.4, which holds +-0.3 V in mid-bin in fast
+mode. In `signoff/integ1.toml` DRC and LVS pass for integ1, ota1, sw1 and bias, OTA1's
+gain row is met on the extracted OTA1 and bias, and the planted layout fault is caught.
 
 ## CPU time
 
@@ -127,13 +155,22 @@ Each run uses one ngspice thread. The whole-circuit decks use a 1 ns step (R4 of
 | Run | Time | Conditions |
 |---|---|---|
 | `adc_timing`, 24 cycles of the analog core, schematic | 47.5 s (73.1 s at a 0.1 ns step) | tt, reltol 1e-4 |
-| `adc_fast`, one corner, extracted integrator | about 11 min | reltol 3e-4, other runs on the cores |
-| `.ci/run` on a clean clone | 28.5 min | eight cores, crossing runs beside it on two |
+| `adc_fast`, tt, extracted integrator and bias | 16 to 18 min | CI runs, every core busy |
+| `adc_normal`, tt, extracted integrator and bias | 39 to 49 min | CI runs, every core busy |
+| `agree` (its own `adc_fast` run and the model's block benches) | 17.5 to 21 min | CI runs |
+| `model`, `noise`, one corner each | 1.5 min | CI run |
+| `ctrl_flow`, synthesis to routed controller | 13.5 min on two cores | one run outside CI |
+| `.ci/run` on a clean clone of 5d12387 | 54.7 min, 228 CPU min | eight cores |
+
+`.ci/run` misses its 30 min aim: `adc_normal` alone takes 39 to 49 min with the extracted
+bias cell and every core loaded, while the whole CI run before the bias was drawn took
+28.5 min. It stays within the 120 min limit.
 
 ## Running it
 
-You need the tools of this machine: ngspice 45 with XSPICE and ivlng, xschem, Icarus
-Verilog, Yosys, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command
+You need the tools of this machine: ngspice 45 with XSPICE and ivlng, xschem, Magic,
+KLayout, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`,
+the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command
 that judges every figure against the locked limits in `signoff/incadc.limits.toml`. Only
 a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
 check that failed is listed in `signoff/pending`.
@@ -144,4 +181,6 @@ Two commands do all the set-up on a fresh machine:
     make test    # pytest, then signoff run on every configuration in signoff/ (what CI runs)
 
 `make sweeps` runs the long records that stay outside CI (over-range recovery, supply
-ramps, CPU timing), and `make ctrl-sim` runs the controller's Icarus testbench.
+ramps, CPU timing), `make ctrl-sim` runs the controller's Icarus testbench, `make
+ctrl-flow` its OpenROAD flow, and `make plots` redraws the datasheet's curves from the
+last sign-off run.

@@ -1,0 +1,185 @@
+# cellcolumn-incadc datasheet
+
+cellcolumn-incadc is a 12-bit incremental delta-sigma ADC hard macro for one column of an
+image or sensor chip on IHP SG13G2. It converts a differential input of +-0.45 V against a
+0.6 V differential reference in 260 cycles of a 16 MHz two-phase clock (61.5 kS/s), or in
+36 cycles at lower resolution when `fast` is high. It runs from one 1.08 to 1.32 V supply
+over -20 to 85 C.
+
+## Design
+
+The modulator is a second-order chain of switched-capacitor integrators with a 1-bit
+quantizer, reset before every conversion, and a cascade-of-integrators decimator in the
+controller decodes the decisions. Three choices set it apart:
+
+- The input and the 1-bit reference are sampled on the same capacitor Cs1 with
+  bottom-plate switches, so the first-order coefficient is exact and set by the reference
+  alone.
+- The second-order weight r = Cs2b Ci1 / (Cs1 Cs2a) is fixed by capacitor sizes and is the
+  same r that the decoder uses (D = y2 + 1.4 y1). In the drawn first integrator the Cs1
+  wiring adds about 10% to Cs1, so Cs2b is scaled to keep r at 2.4 as built.
+- A calibration conversion after start-up places the reference midpoint on Cs1's input
+  plates in place of the input. Its result holds every offset behind those plates and is
+  subtracted from every later code.
+
+After each reset the controller forces the first decision to +1, so the bitstream, and
+with it the behavioural model, does not depend on the comparator's offset at x2 = 0.
+
+The first integrator (OTA1, the Cs1/Ci1 array and its switches) and the bias generator
+are drawn in Magic and are simulated from their capacitance-only extraction. The second
+integrator, the comparator and the phase generator are schematics with estimated wire
+loads. The controller is synthesisable SystemVerilog that runs inside ngspice through
+d_cosim and goes through the kit's OpenROAD flow.
+
+![First integrator layout](integ1_layout.png)
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| INP, INN | analog in | Differential input, common mode 0.6 V, +-0.45 V full range |
+| VREFP, VREFN | analog in | 0.9 V and 0.3 V |
+| PHI1, PHI2 | clock in | Non-overlapping two-phase clock, 16 MHz, at least 2 ns apart |
+| rst_n | in | Asynchronous reset of the controller, released synchronously |
+| fast | in | 1 selects 32 integration cycles |
+| code[11:0] | out | Calibrated code, two's complement |
+| valid | out | High for one cycle when a new calibrated code is out |
+
+## Operating conditions
+
+| Parameter | Value |
+|---|---|
+| Supply | 1.08 to 1.32 V |
+| Temperature | -20 to 85 C |
+| Clock | 16 MHz, PHI1 and PHI2 non-overlapping |
+| Input source | 1 kOhm differential or lower; Cs1 is 250 fF a side |
+| Reference | VREFP - VREFN = 0.6 V, midpoint 0.6 V, able to recharge Cs1 each cycle |
+
+## Operation
+
+A cycle starts with PHI1. During PHI1 Cs1 samples the input and the comparator decides
+on the rising edge. During PHI2 Cs1's plates move to VREFP or VREFN by the decision and
+the charge moves into Ci1. The controller is clocked on the falling edge of PHI2, and its
+outputs change there.
+
+| Mode | Reset cycles | Integration cycles | Conversion | Code step | Resolution |
+|---|---|---|---|---|---|
+| normal (`fast` = 0) | 4 | 256 | 16.25 us | 293 uV | 12 bits |
+| fast (`fast` = 1) | 4 | 32 | 2.25 us | about 4 codes | about 9 bits |
+
+The code is round((D - Dcal) 2048 / (N (N - 1)/2)), saturated to -2048 and 2047. Sixteen
+equal decisions in a row, which does not happen within +-0.45 V, stop the conversion and
+give full scale of that sign.
+
+### Start-up and calibration
+
+1. Hold rst_n low until VDD is within its range. The integrators are held in reset.
+2. After rst_n rises the controller waits until the bias cell's `ready` output has been
+   high for 32 cycles (2 us).
+3. It then runs one calibration conversion with the reference midpoint on Cs1 and stores
+   its decoded value Dcal. No code is given for it.
+4. Every later conversion gives a code with Dcal subtracted.
+
+`fast` is sampled at each conversion boundary. A change of mode starts with a new
+calibration conversion in the new mode, so the first code after a change comes one
+conversion later.
+
+### Timing of valid and code
+
+code[11:0] and valid change on the controller clock edge at the end of a conversion's
+last cycle. valid is high for exactly one cycle, and code holds its value until the next
+valid. valid stays low until a calibrated code exists, so the first valid comes two
+conversions after the wait on `ready`: 2 us + 2 x 16.25 us in normal mode, or
+2 us + 2 x 2.25 us in fast mode.
+
+## Figures
+
+Every row of the specification is below with its limit and its value at each corner. The
+source column says whether it comes from the behavioural model, the logic, or a netlist
+("extracted" where every cell of the bench is drawn, "schematic" where at least one cell
+of the bench is still a schematic, as for every whole-circuit row, whose first integrator
+and bias cell are still extracted). tt is 1.2 V and 27 C, ss_cold 1.08 V and -20 C,
+ff_hot 1.32 V and 85 C. The noise rows are taken at 85 C at each corner, and a range is
+given where a row has several runs at one corner (supply ramps, mismatch samples).
+
+<!-- figures: written by doc/figures.py from the sign-off run's values.csv -->
+
+Run: the CI run of .ci/run on a clean clone of 5d12387 (54.7 min, exit 0; incadc SIGNOFF OPEN with only the noise row failing, integ1 SIGNOFF PASS).
+
+| Row | Limit | Unit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|---|
+| First-integrator OTA DC gain, lowest over +-0.3 V differential output | >= 50 | dB | 54.97 | 55.16 | 51.96 | extracted |
+| First integrator settling to 0.1% of its largest step, sampling phase | <= 25 | ns | 13.95 | 23.11 | 12.33 | schematic |
+| First integrator settling to 0.1% of its largest step, integration phase | <= 25 | ns | 19.36 | 24.41 | 15.97 | schematic |
+| First integrator differential loop phase margin | >= 60 | deg | 90.01 | 88.85 | 88.66 | extracted |
+| First integrator common-mode loop phase margin | >= 45 | deg | 92.06 | 92.7 | 92.15 | extracted |
+| Second integrator differential loop phase margin | >= 60 | deg | 93.59 | 92.71 | 93.04 | schematic |
+| Second integrator common-mode loop phase margin | >= 45 | deg | 91.83 | 93.44 | 91.41 | schematic |
+| Beta-multiplier reference current within 10% of final value after the supply ramp | <= 5 | us | 0 | 0 | 0 | extracted |
+| Fast mode, after calibration, code for zero input | -1 to 1 | codes | 0 | 0 | 0 | schematic |
+| Fast mode, after calibration, code for zero input, fixed-seed mismatch samples at typical | -1 to 1 | codes | 0 | - | - | schematic |
+| Fast mode, calibrated code for +0.3 V less the ideal code 1024 | -32 to 32 | codes | -10 | -18 | -10 | schematic |
+| Fast mode, calibrated code for -0.3 V less the ideal code -1024 | -32 to 32 | codes | 10 | -10 | 10 | schematic |
+| Fast mode offset before calibration, reported and not binding (stretch) | reported | codes | 0 | 0 | 0 | schematic |
+| Normal mode, calibrated code for +0.3 V less the ideal code 1024 | -12 to 12 | codes | 0 | - | - | schematic |
+| Analog power without the controller, typical, 1.2 V, 16 MHz | <= 1.0 | mW | 0.4133 | - | - | schematic |
+| DNL over +-0.45 V, lowest, model | >= -0.9 | LSB | -0.201 | -0.201 | -0.251 | model |
+| INL magnitude over +-0.45 V, model | <= 2 | LSB | 0.349 | 0.309 | 0.3 | model |
+| INL magnitude over +-0.45 V, model, stretch (stretch) | <= 1 | LSB | 0.349 | 0.309 | 0.3 | model |
+| Distinct output levels across +-VREF at 256 cycles, model | >= 8192 | levels | 3.466e+04 | 3.468e+04 | 3.476e+04 | model |
+| First integrator peak differential output over +-0.45 V input, model | <= 0.3 | V | 0.2619 | 0.2603 | 0.2637 | model |
+| Input-referred noise per conversion at 85 C, estimate from .noise and sampled kT/C | <= 100 | uV | 124.9 | 94.89 | 137.2 | model |
+| Input-referred noise per conversion at 85 C, stretch (stretch) | <= 60 | uV | 124.9 | 94.89 | 137.2 | model |
+| Fast mode, model against transistors at -0.3, 0 and +0.3 V | <= 1 | codes | 0 | - | - | schematic |
+| Controller self-checking testbench against the model | <= 0 | failures | 0 | - | - | logic |
+| Controller outputs unknown after reset, Icarus | <= 0 | outputs | 0 | - | - | logic |
+| Controller routed with the kit's OpenROAD flow | <= 0 | violations | 0 | - | - | logic |
+| Controller setup slack, slow corner, 5% derate | >= 0 | ns | 0.682 | - | - | logic |
+| Controller hold slack, slow corner, 5% derate | >= 0 | ns | 0.361 | - | - | logic |
+| Controller setup slack, fast corner, 5% derate | >= 0 | ns | 1.379 | - | - | logic |
+| Controller hold slack, fast corner, 5% derate | >= 0 | ns | 0.091 | - | - | logic |
+| Input sampling time constant, 1 kOhm source, input switch and Cs1 | <= 2.5 | ns | 0.483 | 1.267 | 0.3908 | schematic |
+| Comparator decisions at +-0.5 and +-1 mV and under the forced set | <= 0 | errors | 0 | 0 | 0 | schematic |
+| Phase generator gating of the DAC and calibration phases | <= 0 | errors | 0 | 0 | 0 | schematic |
+| Smallest gap between the delayed phase of one clock and the other clock | >= 0.5 | ns | 1.251 | 1.037 | 1.337 | schematic |
+| OTA2 summing-node common mode against vcmi, largest over 64 running cycles | <= 50 | mV | 35.98 | 18.16 | 39.35 | schematic |
+| OTA1 summing-node common mode against vcmi, largest over 64 running cycles | <= 50 | mV | 5.414 | 20.26 | 21.3 | schematic |
+| First-integrator OTA DC gain on the extracted layout, lowest over +-0.3 V differential output | >= 50 | dB | 54.97 | 55.16 | 51.96 | extracted |
+
+<!-- end of figures -->
+
+Rows that are not met:
+
+- Noise is an estimate, built from OTA .noise spectra and sampled kT/C, because ngspice
+  has no periodic noise analysis. Integrated from 1 Hz, the flicker noise of OTA1's
+  current sources gives 125 uV at tt and 137 uV at ff_hot, against 100 uV. Expect the
+  conversion noise to grow with the length of the record you take it over.
+- OTA1's gain at the fast, hot, low-supply crossing (ff, 1.08 V, 85 C) is 33.6 dB in a
+  single run outside the sign-off. The specification's corners do not include that
+  crossing, and its row is the project's own.
+
+## Curves
+
+The curves are drawn by `doc/plots.py` from the same run's folders.
+
+![Model DNL and INL](linearity.png)
+
+![Transfer and fast-mode codes](transfer.png)
+
+![Noise per conversion](noise.png)
+
+![First-integrator settling at ss_cold](settling.png)
+
+![OTA1 loop gain and phase](ota1_loop.png)
+
+## What was not run
+
+- No periodic steady-state or transient noise simulation. The noise rows are estimates.
+- Mismatch only in the two fixed-seed samples of the fast-mode zero code at tt.
+- Normal-mode conversions of the whole circuit only at tt. DNL, INL and levels come from
+  the model at each corner.
+- No resistance extraction, and no layout of the second integrator, comparator, phase
+  generator or controller.
+- The crossing corners were run once, outside the sign-off, and not again after the bias
+  cell was drawn (one OTA1 gain run excepted).
