@@ -5,8 +5,6 @@ import re
 import sys
 import time
 
-import numpy as np
-
 from measure import adc
 from model import blocks, loop, netlist
 from model.bench import FAST, parameters

@@ -21,8 +21,8 @@ def report(name, value):
     print(f"{name} = {value}", flush=True)
 
 
-def parameters(corner):
-    """Loop parameters from the netlist's capacitors and the block benches"""
+def capacitors(corner):
+    """Integrator capacitors as built: integ1 from signoff's netlist, integ2 from its SPICE"""
     with open(corner.netlist) as handle:
         cells = handle.read()
     with open(os.path.join(blocks.ROOT, "spice", "integ2.spice")) as handle:
@@ -33,16 +33,24 @@ def parameters(corner):
           f"summing node {first['summing_ground'] * 1e15:.1f} fF, output {first['output_ground'] * 1e15:.1f} fF")
     print(f"second integrator: Cs2a {second['sampling'][0] * 1e15:.1f} fF, Cs2b {second['sampling'][1] * 1e15:.1f} fF, "
           f"Ci2 {second['integrating'] * 1e15:.1f} fF")
+    return {
+        "cells": cells,
+        "cs1": first["sampling"][0], "ci1": first["integrating"],
+        "cp1": first["summing_ground"] + first["plate_ground"], "cl1": first["output_ground"],
+        "cs2a": second["sampling"][0], "cs2b": second["sampling"][1], "ci2": second["integrating"],
+        "cp2": second["summing_ground"] + second["plate_ground"], "cl2": second["output_ground"],
+    }
 
-    cs1, ci1 = first["sampling"][0], first["integrating"]
-    cp1 = first["summing_ground"] + first["plate_ground"]
-    cs2a, cs2b = second["sampling"]
-    ci2 = second["integrating"]
-    cp2 = second["summing_ground"] + second["plate_ground"]
+
+def parameters(corner):
+    """Loop parameters from the netlist's capacitors and the block benches"""
+    caps = capacitors(corner)
+    cs1, ci1, cp1 = caps["cs1"], caps["ci1"], caps["cp1"]
+    cs2a, cs2b, ci2, cp2 = caps["cs2a"], caps["cs2b"], caps["ci2"], caps["cp2"]
 
     otas = {}
-    for cell, cs, ci, cp, cl in (("ota1", cs1, ci1, cp1, first["output_ground"]),
-                                 ("ota2", cs2a + cs2b, ci2, cp2, second["output_ground"])):
+    for cell, cs, ci, cp, cl in (("ota1", cs1, ci1, cp1, caps["cl1"]),
+                                 ("ota2", cs2a + cs2b, ci2, cp2, caps["cl2"])):
         transfer = blocks.ota_transfer(corner, cell)
         settling = blocks.ota_settling(corner, cell, cs, ci, cp, cl, DAC_DRIVE)
         print(f"{cell}: gain {20 * np.log10(transfer['gain']):.1f} dB, output {transfer['output'][0]:.3f} to "

@@ -7,7 +7,6 @@ import time
 
 import numpy as np
 
-from model import loop, netlist
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECKS = os.path.join(ROOT, "benches", "model")
@@ -39,7 +38,7 @@ class Corner:
                 raise BlockError(f"no file {path}")
 
 
-def run_deck(corner, name, template, values=None, params=None, includes=()):
+def run_deck(corner, name, template, values=None, params=None):
     """Write a deck from a template under benches/model, run it, return its folder"""
     folder = os.path.join(corner.folder, name)
     os.makedirs(folder, exist_ok=True)
@@ -51,7 +50,6 @@ def run_deck(corner, name, template, values=None, params=None, includes=()):
         raise BlockError(f"{template} has a marker left unfilled")
     title, rest = body.split("\n", 1)
     lines = [title, f".include {corner.header}", f".include {corner.netlist}"]
-    lines += [f".include {os.path.join(ROOT, path)}" for path in includes]
     if params:
         lines.append(".param " + " ".join(f"{key}={value:.6g}" for key, value in params.items()))
     with open(os.path.join(folder, "deck.sp"), "w") as handle:

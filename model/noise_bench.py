@@ -17,7 +17,7 @@ import numpy as np
 
 from measure import noise
 from model import blocks, loop, netlist
-from model.bench import DAC_DRIVE, NORMAL, parameters
+from model.bench import DAC_DRIVE, NORMAL, capacitors, parameters
 
 BIAS_DIVIDER_NET = "vcmo"
 
@@ -47,17 +47,10 @@ def main():
     start = time.time()
     corner = blocks.Corner()
     print(f"noise bench at {corner.name}: {corner.vdd} V, {corner.temp} C", flush=True)
-    with open(corner.netlist) as handle:
-        cells = handle.read()
-    with open(os.path.join(blocks.ROOT, "spice", "integ2.spice")) as handle:
-        second_text = handle.read()
-    first = netlist.integrator(cells, "integ1", netlist.FIRST, corner.cap)
-    second = netlist.integrator(second_text, "integ2", netlist.SECOND, corner.cap)
-    cs1, ci1 = first["sampling"][0], first["integrating"]
-    cp1 = first["summing_ground"] + first["plate_ground"]
-    cs2a, cs2b = second["sampling"]
-    ci2 = second["integrating"]
-    cp2 = second["summing_ground"] + second["plate_ground"]
+    caps = capacitors(corner)
+    cells = caps["cells"]
+    cs1, ci1, cp1 = caps["cs1"], caps["ci1"], caps["cp1"]
+    cs2a, cs2b, ci2, cp2 = caps["cs2a"], caps["cs2b"], caps["ci2"], caps["cp2"]
     k1 = cs1 / ci1
 
     # The bias cell's rppd resistors must make noise in .noise
@@ -69,9 +62,9 @@ def main():
     # Sampled noise per cycle, referred to the input of each integrator
     ktc1 = np.sqrt(4) * noise.ktc_rms(cs1, corner.temp)
     ktc2 = np.sqrt(4 * noise.BOLTZMANN * (corner.temp + 273.15) * (cs2a + cs2b)) / cs2a
-    frequency, density = summing_noise(corner, "ota1", cs1, ci1, cp1, first["output_ground"])
+    frequency, density = summing_noise(corner, "ota1", cs1, ci1, cp1, caps["cl1"])
     ota1 = noise.decimated_rms(frequency, density, corner.fclk, NORMAL)
-    frequency2, density2 = summing_noise(corner, "ota2", cs2a + cs2b, ci2, cp2, second["output_ground"])
+    frequency2, density2 = summing_noise(corner, "ota2", cs2a + cs2b, ci2, cp2, caps["cl2"])
     ota2_sample = noise.rms(frequency2, density2) * (cs2a + cs2b) / cs2a
     print(f"per cycle: kT/C {ktc1 * 1e6:.1f} uV at the input, {ktc2 * 1e6:.1f} uV at x1; "
           f"OTA1 summing node {noise.rms(frequency, density) * 1e6:.1f} uV, "
