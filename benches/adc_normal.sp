@@ -30,7 +30,9 @@ let ready_us = tready*1e6
 echo "ready_us = $&ready_us"
 
 * Average analog power over the 256 integration cycles before valid (controller excluded)
-meas tran tend when v(valid)=0.5 rise=1
+* Take the conversion's own 256 cycles: its valid pulse comes 13 cycles after it ends
+meas tran tvalid when v(valid)=0.5 rise=1
+let tend = tvalid - 13*62.5e-9
 let tstart = tend - 256*62.5e-9
 meas tran isup avg i(v.xb.xref.vsup) from=$&tstart to=$&tend
 meas tran irp avg i(v.xb.xref.vrp) from=$&tstart to=$&tend

@@ -14,12 +14,15 @@ xclk PHI1 PHI2 0 clocks
 vrsi rsi 0 pwl(0 {vdd} {4*tclk-0.7n} {vdd} {4*tclk-0.5n} 0)
 vfrci frci 0 pwl(0 0 {4*tclk-0.7n} 0 {4*tclk-0.5n} {vdd} {5*tclk-0.7n} {vdd} {5*tclk-0.5n} 0)
 vcali cali 0 0
+
+* Chopper bit 1 of the count, with the first running cycle at count 4
+vchi chi 0 pulse(0 {vdd} {2*tclk-0.5n} 0.2n 0.2n {2*tclk-0.2n} {4*tclk})
 vinp inps 0 {vcm+0.15}
 vinn inns 0 {vcm-0.15}
 rinp inps INP 1k
 rinn inns INN 1k
 
-xdut VDD 0 INP INN VREFP VREFN PHI1 PHI2 rsi cali frci v ready cclk incadc
+xdut VDD 0 INP INN VREFP VREFN PHI1 PHI2 rsi cali frci v ready cclk chi incadc
 
 .save v(v) v(xdut.x1p) v(xdut.x1n)
 .tran 1n {24*tclk}

@@ -54,7 +54,7 @@ xcmp VDDC 0 inp inn clk frc v vb cmp
 vphi1 phi1 0 0
 vphi2 phi2 0 0
 xph VDD 0 phi1 phi2 v 0 0 0 p1 p1b p1d p1db p1i p1ib p1c p1cb p2 p2b p2d p2db
-+ dp dpb dn dnb rs rsb frco cclk phases
++ dp dpb dn dnb rs rsb frco cclk 0 ch chb phases
 cv v 0 3f
 
 .save v(clk) v(v) v(vb) v(inp) v(inn) i(vddc) v(nvdd) v(nf)

@@ -8,22 +8,29 @@ Summing-node common mode over 64 cycles of the free-running loop
 .param tclk={1/fclk}
 .param vin=0.3
 
-xref VDD VREFP VREFN 0 refs
+* Power up from zero: a DC operating point of the whole core needs ngspice's transient fallback
+xref VDD VREFP VREFN 0 refs_ramp tr=0.2u
 xclk PHI1 PHI2 0 clocks
 
-* Reset for 16 cycles, force the first decision, then run the loop at +0.3 V
-vrsi rsi 0 pwl(0 {vdd} {16*tclk-0.7n} {vdd} {16*tclk-0.5n} 0)
-vfrci frci 0 pwl(0 0 {16*tclk-0.7n} 0 {16*tclk-0.5n} {vdd} {17*tclk-0.7n} {vdd} {17*tclk-0.5n} 0)
+* Reset for 40 cycles, as long as the controller's start-up wait, force the first
+* decision, then run the loop at +0.3 V
+vrsi rsi 0 pwl(0 {vdd} {40*tclk-0.7n} {vdd} {40*tclk-0.5n} 0)
+vfrci frci 0 pwl(0 0 {40*tclk-0.7n} 0 {40*tclk-0.5n} {vdd} {41*tclk-0.7n} {vdd} {41*tclk-0.5n} 0)
 vcali cali 0 0
+
+* Chopper bit 1 of the count, with the first running cycle at count 4
+vchi chi 0 pulse(0 {vdd} {2*tclk-0.5n} 0.2n 0.2n {2*tclk-0.2n} {4*tclk})
 vinp inps 0 {vcm+vin/2}
 vinn inns 0 {vcm-vin/2}
 rinp inps INP 1k
 rinn inns INN 1k
 
-xdut VDD 0 INP INN VREFP VREFN PHI1 PHI2 rsi cali frci v ready cclk incadc
+xdut VDD 0 INP INN VREFP VREFN PHI1 PHI2 rsi cali frci v ready cclk chi incadc
 
 .save v(PHI2) v(VDD) v(xdut.vcmi) v(xdut.xi2.sump) v(xdut.xi2.sumn) v(xdut.xi1.sump) v(xdut.xi1.sumn)
-.tran 1n {81*tclk}
+* Whole-core runs take reltol 3e-4, as the whole-circuit decks do
+.options method=gear reltol=3e-4
+.tran 1n {105*tclk}
 
 .control
 run
@@ -36,8 +43,8 @@ let worst2 = 0
 let worst1 = 0
 let first2 = 0
 let last2 = 0
-let c = 17
-while c <= 80
+let c = 41
+while c <= 104
   let tc = c*62.5e-9
   meas tran t2f when v(PHI2)=$&half fall=1 from=$&tc
   meas tran s2 find cm2 at=$&t2f
@@ -48,10 +55,10 @@ while c <= 80
   if abs(s1) > worst1
     let worst1 = abs(s1)
   end
-  if c < 25
+  if c < 49
     let first2 = first2 + s2/8
   end
-  if c > 72
+  if c > 96
     let last2 = last2 + s2/8
   end
   let c = c + 1

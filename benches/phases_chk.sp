@@ -3,13 +3,15 @@ Clock phase generator check
 * Add rshunt because plate nodes float at DC with every switch open, and the operating point fails without it.
 .options method=gear reltol=1e-4 rshunt=1e12
 
-* drive supplies, the phases cell on its own for its current
-vdd VDD 0 {vdd}
-vddp VDDP 0 {vdd}
-vrefp VREFP 0 {vcm+vref/2}
-vrefn VREFN 0 {vcm-vref/2}
-vcmi vcmi 0 0.2
-vmid mid 0 {vcm}
+* Ramp every supply and level up from 0 V in 20 ns, so the operating point
+* is the all-zero state and every latch starts from a defined power-up.
+* VDDP feeds the phases cell alone, for its current.
+vdd VDD 0 pwl(0 0 20n {vdd})
+vddp VDDP 0 pwl(0 0 20n {vdd})
+vrefp VREFP 0 pwl(0 0 20n {vcm+vref/2})
+vrefn VREFN 0 pwl(0 0 20n {vcm-vref/2})
+vcmi vcmi 0 pwl(0 0 20n 0.2)
+vmid mid 0 pwl(0 0 20n {vcm})
 vpar_vdd nvdd 0 {vdd}
 vpar_f nf 0 {fclk}
 
@@ -48,8 +50,23 @@ rcal cals cali 100
 rrs rss rsi 100
 rfr frs frci 100
 
+* drive the chopper bit 01100110, 0.5 ns after PHI2 falls
+vch chs 0 pwl(0 0
++ {2/fclk - 1.5n} 0 {2/fclk - 1.5n + 200p} {vdd}
++ {4/fclk - 1.5n} {vdd} {4/fclk - 1.5n + 200p} 0
++ {6/fclk - 1.5n} 0 {6/fclk - 1.5n + 200p} {vdd}
++ {8/fclk - 1.5n} {vdd} {8/fclk - 1.5n + 200p} 0)
+rch chs chi 100
+
 xph VDDP 0 PHI1 PHI2 v rsi cali frci p1 p1b p1d p1db p1i p1ib p1c p1cb p2 p2b p2d p2db
-+ dp dpb dn dnb rs rsb frc cclk phases
++ dp dpb dn dnb rs rsb frc cclk chi ch chb phases
+
+* load ch and chb with 150 fF of chopper gates each, NMOS at vcmi and PMOS at 0.9 V
+vchp chp 0 pwl(0 0 20n 0.9)
+xlnch vcmi ch vcmi 0 sg13_lv_nmos w=48u l=0.13u
+xlpch chp ch chp VDDP sg13_lv_pmos w=60u l=0.13u
+xlnchb vcmi chb vcmi 0 sg13_lv_nmos w=48u l=0.13u
+xlpchb chp chb chp VDDP sg13_lv_pmos w=60u l=0.13u
 
 * load with both switch cells and their capacitors
 xs1 VDD 0 mid mid VREFP VREFN vcmi cip cin cop con vcmi vcmi mid mid
@@ -71,7 +88,8 @@ cl3 p2 0 10f
 cl4 p2b 0 10f
 ccclk cclk 0 5f
 
-.save v(xs1.vcm) v(mid) v(p1) v(p1d) v(p1i) v(p1ib) v(p1c) v(p2) v(p2d) v(dp) v(dpb) v(dn) v(rs) v(rsb) v(frc) i(vddp) v(nvdd) v(nf)
+.save v(xs1.vcm) v(mid) v(p1) v(p1d) v(p1i) v(p1ib) v(p1c) v(p2) v(p2d) v(dp) v(dpb) v(dn) v(rs) v(rsb) v(frc)
++ v(chi) v(ch) v(chb) i(vddp) v(nvdd) v(nf)
 
 .control
 set num_threads=1
@@ -140,19 +158,23 @@ while k < 9
   if gap < gap_min
     let gap_min = gap
   end
+  * the DAC plate switch, except in reset where both stay off
   let vnow = vpat[k - 1]
-  let tfd = -1
-  if vnow = 1
-    meas tran tfd when v(dp)=$&half fall=1 td=$&th
-  else
-    meas tran tfd when v(dn)=$&half fall=1 td=$&th
-  end
-  if tfd < 0
-    let failed = failed + 1
-  end
-  let gap = tr1 - tfd
-  if gap < gap_min
-    let gap_min = gap
+  let rsnow = rspat[k - 1]
+  if rsnow = 0
+    let tfd = -1
+    if vnow = 1
+      meas tran tfd when v(dp)=$&half fall=1 td=$&th
+    else
+      meas tran tfd when v(dn)=$&half fall=1 td=$&th
+    end
+    if tfd < 0
+      let failed = failed + 1
+    end
+    let gap = tr1 - tfd
+    if gap < gap_min
+      let gap_min = gap
+    end
   end
 
   let lag = tf1d - tf1
@@ -178,8 +200,8 @@ while k < 9
   meas tran srs find v(rs) at=$&t1
   meas tran sfrc find v(frc) at=$&t1
   let want = vector(6)
-  let want[0] = vpat[k - 1]
-  let want[1] = 1 - vpat[k - 1]
+  let want[0] = vpat[k - 1] * (1 - rspat[k - 1])
+  let want[1] = (1 - vpat[k - 1]) * (1 - rspat[k - 1])
   let want[2] = 1 - calpat[k - 1]
   let want[3] = calpat[k - 1]
   let want[4] = rspat[k - 1]
@@ -239,6 +261,119 @@ foreach sig p1 p1d p1i p1ib p2 p2d dp dpb rs rsb
     let edge_best = tfall
   end
 end
+
+* check ch and chb against the chopper bit, cycles 1 to 8
+compose chpat values 0 1 1 0 0 1 1 0
+let chop_errors = 0
+let k = 1
+while k < 9
+  let t1 = k * period + period / 4
+  let t2 = k * period + 3 * period / 4
+  meas tran sch1 find v(ch) at=$&t1
+  meas tran sch2 find v(ch) at=$&t2
+  meas tran schb1 find v(chb) at=$&t1
+  meas tran schb2 find v(chb) at=$&t2
+  let want = chpat[k - 1]
+  if abs(sch1 / vsup - want) > 0.1 | abs(sch2 / vsup - want) > 0.1
+    let chop_errors = chop_errors + 1
+    echo "cycle $&k: ch is $&sch1 V and $&sch2 V, expected level $&want"
+  end
+  if abs(schb1 / vsup - 1 + want) > 0.1 | abs(schb2 / vsup - 1 + want) > 0.1
+    let chop_errors = chop_errors + 1
+    echo "cycle $&k: chb is $&schb1 V and $&schb2 V, expected level of ch inverted"
+  end
+  let k = k + 1
+end
+
+* time each chopper edge from chi, which changes before cycles 2, 4, 6 and 8
+let chop_delay = 0
+let chop_skew = 0
+let chop_edge = 0
+let chop_cross = 0
+let missing = 0
+let k = 2
+while k < 9
+  let tfrom = k * period - 3e-9
+  let cchi = -1
+  let cch = -1
+  let cchb = -1
+  let cx = -1
+  let ca = -1
+  let cb = -1
+  let cc = -1
+  let cd = -1
+  if chpat[k - 1] = 1
+    meas tran cchi when v(chi)=$&half rise=1 td=$&tfrom
+    meas tran cch when v(ch)=$&half rise=1 td=$&tfrom
+    meas tran cchb when v(chb)=$&half fall=1 td=$&tfrom
+    meas tran ca when v(ch)=$&lo rise=1 td=$&tfrom
+    meas tran cb when v(ch)=$&hi rise=1 td=$&tfrom
+    meas tran cc when v(chb)=$&hi fall=1 td=$&tfrom
+    meas tran cd when v(chb)=$&lo fall=1 td=$&tfrom
+  else
+    meas tran cchi when v(chi)=$&half fall=1 td=$&tfrom
+    meas tran cch when v(ch)=$&half fall=1 td=$&tfrom
+    meas tran cchb when v(chb)=$&half rise=1 td=$&tfrom
+    meas tran ca when v(chb)=$&lo rise=1 td=$&tfrom
+    meas tran cb when v(chb)=$&hi rise=1 td=$&tfrom
+    meas tran cc when v(ch)=$&hi fall=1 td=$&tfrom
+    meas tran cd when v(ch)=$&lo fall=1 td=$&tfrom
+  end
+  meas tran cx when v(ch)=v(chb) cross=1 td=$&tfrom
+  if cchi < 0 | cch < 0 | cchb < 0 | cx < 0 | ca < 0 | cb < 0 | cc < 0 | cd < 0
+    let chop_errors = chop_errors + 1
+    let missing = missing + 1
+    echo "no full chopper edge before cycle $&k"
+  else
+    meas tran vx find v(ch) at=$&cx
+    let delays = vector(2)
+    let delays[0] = cch - cchi
+    let delays[1] = cchb - cchi
+    let skew = abs(cch - cchb)
+    let cross = abs(vx - half)
+    let edges = vector(2)
+    let edges[0] = cb - ca
+    let edges[1] = cd - cc
+    let dch = delays[0]
+    let dchb = delays[1]
+    let ech = edges[0]
+    let echb = edges[1]
+    echo "chopper edge before cycle $&k: ch $&dch s, chb $&dchb s after chi, edges $&ech s and $&echb s, crossing at $&vx V"
+    if vecmax(delays) > 1e-9 | vecmin(delays) < 0 | skew > 0.1e-9 | vecmax(edges) > 0.5e-9 | cross > 0.1 * vsup
+      let chop_errors = chop_errors + 1
+      echo "chopper edge before cycle $&k is out of bounds"
+    end
+    if vecmax(delays) > chop_delay
+      let chop_delay = vecmax(delays)
+    end
+    if skew > chop_skew
+      let chop_skew = skew
+    end
+    if vecmax(edges) > chop_edge
+      let chop_edge = vecmax(edges)
+    end
+    if cross > chop_cross
+      let chop_cross = cross
+    end
+  end
+  let k = k + 2
+end
+
+* Print the edge figures only when every edge was found, because a missing
+* edge would leave them at a harmless-looking zero.
+if missing = 0
+  let chop_delay_ns = chop_delay * 1e9
+  let chop_skew_ns = chop_skew * 1e9
+  let chop_edge_ps = chop_edge * 1e12
+  let chop_cross_mv = chop_cross * 1e3
+  echo "chop_delay_ns = $&chop_delay_ns"
+  echo "chop_skew_ns = $&chop_skew_ns"
+  echo "chop_edge_ps = $&chop_edge_ps"
+  echo "chop_cross_mv = $&chop_cross_mv"
+else
+  echo "chopper edge figures left out, $&missing edges not found"
+end
+echo "chop_errors = $&chop_errors"
 
 * average the phases cell supply current, cycles 1 to 8
 let tstart = period

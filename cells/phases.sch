@@ -34,6 +34,9 @@ C {opin.sym} 720 3650 0 0 {name=p25 lab=rs}
 C {opin.sym} 340 3600 0 0 {name=p26 lab=rsb}
 C {opin.sym} 1820 3650 0 0 {name=p27 lab=frc}
 C {opin.sym} 420 4150 0 0 {name=p28 lab=cclk}
+C {ipin.sym} 100 4650 0 0 {name=p29 lab=chi}
+C {opin.sym} 1020 4650 0 0 {name=p30 lab=ch}
+C {opin.sym} 1020 5110 0 0 {name=p31 lab=chb}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 70 0 0 {name=MNE1B l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MNE1B: early phase, complement first} 180 112 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -70 0 0 {name=MPE1B l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -439,7 +442,14 @@ N 1820 2390 1820 2430 {lab=dp}
 N 1820 2430 1820 2470 {lab=dp}
 N 1560 2430 1620 2430 {lab=dpb}
 N 1620 2430 1670 2430 {lab=dpb}
-N 1670 2430 1780 2430 {lab=dpb}
+N 1670 2430 1700 2430 {lab=dpb}
+N 1700 2430 1780 2430 {lab=dpb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 2300 0 0 {name=MPCDPB l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MPCDPB: as MPADPB} 1740 2290 0 0 0.2 0.2 {}
+N 1700 2330 1700 2430 {lab=dpb}
+C {lab_pin.sym} 1660 2300 0 0 {name=l305 sig_type=std_logic lab=rsb}
+C {lab_pin.sym} 1700 2300 2 0 {name=l306 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1700 2270 2 0 {name=l307 sig_type=std_logic lab=VDD}
 N 1620 2430 1620 2380 {lab=dpb}
 N 1620 2380 1640 2380 {lab=dpb}
 N 1820 2430 1930 2430 {lab=dp}
@@ -470,7 +480,14 @@ N 1820 2970 1820 3010 {lab=dn}
 N 1820 3010 1820 3050 {lab=dn}
 N 1560 3010 1620 3010 {lab=dnb}
 N 1620 3010 1670 3010 {lab=dnb}
-N 1670 3010 1780 3010 {lab=dnb}
+N 1670 3010 1700 3010 {lab=dnb}
+N 1700 3010 1780 3010 {lab=dnb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 2880 0 0 {name=MPCDNB l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MPCDNB: as MPADNB} 1740 2870 0 0 0.2 0.2 {}
+N 1700 2910 1700 3010 {lab=dnb}
+C {lab_pin.sym} 1660 2880 0 0 {name=l312 sig_type=std_logic lab=rsb}
+C {lab_pin.sym} 1700 2880 2 0 {name=l313 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1700 2850 2 0 {name=l314 sig_type=std_logic lab=VDD}
 N 1620 3010 1620 2960 {lab=dnb}
 N 1620 2960 1640 2960 {lab=dnb}
 N 1820 3010 1930 3010 {lab=dn}
@@ -627,7 +644,15 @@ C {lab_pin.sym} 1560 2370 2 0 {name=l109 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1560 2340 2 0 {name=l110 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1420 2490 2 0 {name=l111 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1420 2610 2 0 {name=l112 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1420 2640 2 0 {name=l113 sig_type=std_logic lab=VSS}
+N 1420 2640 1420 2670 {lab=nDPC}
+N 1420 2670 1420 2700 {lab=nDPC}
+C {lab_wire.sym} 1420 2670 0 0 {name=l301 sig_type=std_logic lab=nDPC}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2730 0 0 {name=MNCDPB l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MNCDPB: rsb, so no DAC charge reaches
+the summing nodes in reset} 1460 2712 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1380 2730 0 0 {name=l302 sig_type=std_logic lab=rsb}
+C {lab_pin.sym} 1420 2730 2 0 {name=l303 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1420 2760 2 0 {name=l304 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 1420 2550 0 0 {name=l114 sig_type=std_logic lab=nDPB}
 C {lab_pin.sym} 1820 2360 2 0 {name=l115 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1820 2330 2 0 {name=l116 sig_type=std_logic lab=VDD}
@@ -647,7 +672,14 @@ C {lab_pin.sym} 1560 2950 2 0 {name=l129 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1560 2920 2 0 {name=l130 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1420 3070 2 0 {name=l131 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1420 3190 2 0 {name=l132 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1420 3220 2 0 {name=l133 sig_type=std_logic lab=VSS}
+N 1420 3220 1420 3250 {lab=nDNC}
+N 1420 3250 1420 3280 {lab=nDNC}
+C {lab_wire.sym} 1420 3250 0 0 {name=l308 sig_type=std_logic lab=nDNC}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 3310 0 0 {name=MNCDNB l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MNCDNB: rsb, as MNCDPB} 1460 3292 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1380 3310 0 0 {name=l309 sig_type=std_logic lab=rsb}
+C {lab_pin.sym} 1420 3310 2 0 {name=l310 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1420 3340 2 0 {name=l311 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 1420 3130 0 0 {name=l134 sig_type=std_logic lab=nDNB}
 C {lab_pin.sym} 1820 2940 2 0 {name=l135 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1820 2910 2 0 {name=l136 sig_type=std_logic lab=VDD}
@@ -688,3 +720,82 @@ C {lab_pin.sym} 220 4220 2 0 {name=l170 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 4250 2 0 {name=l171 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 100 4150 0 0 {name=l172 sig_type=std_logic lab=PHI2}
 C {lab_pin.sym} 330 4210 2 0 {name=l173 sig_type=std_logic lab=VSS}
+T {Chopper drive} 100 4500 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 4720 0 0 {name=MNCHI l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MNCHI: 1.5 um, so its delay into the ch
+driver equals the pass gate's into the
+chb driver (skew under 10 ps, every corner)} 480 4762 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 4580 0 0 {name=MPCHI l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MPCHI: 3 um, twice MNCHI for
+equal rise and fall} 480 4510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 4720 0 0 {name=MNCH l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MNCH: drives 150 fF of chopper gates
+and the wire, 0.2 ns edges at ss_cold} 780 4762 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 4580 0 0 {name=MPCH l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MPCH: drives 150 fF of chopper gates
+and the wire, 0.2 ns edges at ss_cold} 780 4510 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 5050 0 0 {name=MNCHT l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MNCHT: pass gate, always on, takes the
+place of an inverter so chb keeps the
+polarity of chi with ch's delay} 300 5220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 5050 0 0 {name=MPCHT l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MPCHT: pass gate, always on} 560 5290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 5180 0 0 {name=MNCHB l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MNCHB: same as MNCH, so ch and chb
+see the same load and edge} 780 5222 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 5040 0 0 {name=MPCHB l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MPCHB: same as MPCH} 780 4984 0 0 0.2 0.2 {}
+C {capa.sym} 930 4680 0 0 {name=CW20 m=1 value=5f footprint=1206 device="wire estimate"}
+T {CW20: wire estimate} 920 4725 0 0 0.2 0.2 {}
+C {capa.sym} 930 5140 0 0 {name=CW21 m=1 value=5f footprint=1206 device="wire estimate"}
+T {CW21: wire estimate} 920 5185 0 0 0.2 0.2 {}
+N 100 4650 240 4650 {lab=chi}
+N 240 4650 480 4650 {lab=chi}
+N 480 4580 480 4650 {lab=chi}
+N 480 4650 480 4720 {lab=chi}
+N 520 4610 520 4650 {lab=chn}
+N 520 4650 520 4690 {lab=chn}
+N 520 4650 650 4650 {lab=chn}
+N 650 4650 780 4650 {lab=chn}
+N 780 4580 780 4650 {lab=chn}
+N 780 4650 780 4720 {lab=chn}
+N 820 4610 820 4650 {lab=ch}
+N 820 4650 820 4690 {lab=ch}
+N 820 4650 930 4650 {lab=ch}
+N 930 4650 1020 4650 {lab=ch}
+N 240 4650 240 4990 {lab=chi}
+N 240 4990 480 4990 {lab=chi}
+N 480 4990 660 4990 {lab=chi}
+N 480 4990 480 5020 {lab=chi}
+N 660 4990 660 5020 {lab=chi}
+N 480 5080 480 5110 {lab=chd}
+N 660 5080 660 5110 {lab=chd}
+N 480 5110 660 5110 {lab=chd}
+N 660 5110 720 5110 {lab=chd}
+N 720 5110 780 5110 {lab=chd}
+N 780 5040 780 5110 {lab=chd}
+N 780 5110 780 5180 {lab=chd}
+N 820 5070 820 5110 {lab=chb}
+N 820 5110 820 5150 {lab=chb}
+N 820 5110 930 5110 {lab=chb}
+N 930 5110 1020 5110 {lab=chb}
+C {lab_wire.sym} 650 4650 0 0 {name=l174 sig_type=std_logic lab=chn}
+C {lab_wire.sym} 720 5110 0 0 {name=l175 sig_type=std_logic lab=chd}
+C {lab_pin.sym} 520 4580 2 0 {name=l176 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 520 4550 2 0 {name=l177 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 520 4720 2 0 {name=l178 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 520 4750 2 0 {name=l179 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 4580 2 0 {name=l180 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 4550 2 0 {name=l181 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 4720 2 0 {name=l182 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 4750 2 0 {name=l183 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 930 4710 2 0 {name=l184 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 440 5050 0 0 {name=l185 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 480 5050 2 0 {name=l186 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 620 5050 0 0 {name=l187 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 660 5050 2 0 {name=l188 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 5040 2 0 {name=l189 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 5010 2 0 {name=l190 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 5180 2 0 {name=l191 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 5210 2 0 {name=l192 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 930 5170 2 0 {name=l193 sig_type=std_logic lab=VSS}

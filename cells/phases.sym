@@ -9,9 +9,9 @@ V {}
 S {}
 E {}
 L 4 -100 -20 100 -20 {}
-L 4 -100 280 100 280 {}
-L 4 -100 -20 -100 280 {}
-L 4 100 -20 100 280 {}
+L 4 -100 320 100 320 {}
+L 4 -100 -20 -100 320 {}
+L 4 100 -20 100 320 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=VDD dir=inout}
 L 7 -120 0 -100 0 {}
 T {VDD} -95 -6 0 0 0.2 0.2 {}
@@ -96,5 +96,14 @@ T {frc} 95 234 0 1 0.2 0.2 {}
 B 5 117.5 257.5 122.5 262.5 {name=cclk dir=out}
 L 7 120 260 100 260 {}
 T {cclk} 95 254 0 1 0.2 0.2 {}
-T {@symname} -40 285 0 0 0.25 0.25 {}
+B 5 -122.5 277.5 -117.5 282.5 {name=chi dir=in}
+L 7 -120 280 -100 280 {}
+T {chi} -95 274 0 0 0.2 0.2 {}
+B 5 117.5 277.5 122.5 282.5 {name=ch dir=out}
+L 7 120 280 100 280 {}
+T {ch} 95 274 0 1 0.2 0.2 {}
+B 5 117.5 297.5 122.5 302.5 {name=chb dir=out}
+L 7 120 300 100 300 {}
+T {chb} 95 294 0 1 0.2 0.2 {}
+T {@symname} -40 325 0 0 0.25 0.25 {}
 T {@name} -40 -40 0 0 0.25 0.25 {}

@@ -12,6 +12,10 @@ R = 2.4
 CODE_BITS = 12
 OVER_RANGE_RUN = 16
 
+# The controller's scaler gives a code and its valid pulse this many cycles
+# after its conversion ends, during the next conversion.
+SCALE_LATENCY = 13
+
 
 class RunError(Exception):
     pass
@@ -114,6 +118,7 @@ def _conversion(table, start, stop):
     bits = table["v"][start:stop]
     result = {
         "start": table["edge"][start],
+        "start_row": start,
         "cycles": stop - start,
         "cal": bool(table["cal"][start]),
         "bits": bits,
@@ -126,6 +131,11 @@ def _conversion(table, start, stop):
 
 def valid_codes(table):
     return [int(code) for code, valid in zip(table["code"], table["valid"]) if valid]
+
+
+def code_row(conv, cycles):
+    """Cycle whose valid carries a conversion's code, an over-range stop or not"""
+    return conv["start_row"] + cycles + SCALE_LATENCY
 
 
 def bench_code(conv, calibration, cycles):
@@ -143,12 +153,22 @@ def summarize(table, cycles):
         raise RunError(f"no calibration conversion of {cycles} cycles")
     calibration = calibrations[0]
     later = [conv for conv in found if not conv["cal"] and conv["start"] > calibration["start"]]
-    bench_codes = [bench_code(conv, calibration, cycles) for conv in later]
+
+    # Leave out a conversion whose code is due after the run ends
+    rows = len(table["edge"])
+    due = [conv for conv in later if code_row(conv, cycles) < rows]
+    bench_codes = [bench_code(conv, calibration, cycles) for conv in due]
+
+    # Every valid pulse must sit where a conversion's code is due
+    due_rows = {code_row(conv, cycles) for conv in due}
+    misplaced = [int(row) for row in np.nonzero(table["valid"])[0] if row not in due_rows]
     return {
         "calibration": calibration,
-        "conversions": later,
+        "conversions": due,
+        "pending": len(later) - len(due),
         "bench_codes": bench_codes,
         "codes": valid_codes(table),
+        "misplaced": misplaced,
     }
 
 
@@ -194,13 +214,18 @@ def main(argv):
     print(f"calibration conversion at {calibration['start'] * 1e6:.3f} us, D = {calibration['d']:.1f}")
     for conv, code in zip(result["conversions"], result["bench_codes"]):
         print(f"conversion at {conv['start'] * 1e6:.3f} us, D = {conv['d']:.1f}, bench code {code}")
+    if result["pending"]:
+        print(f"{result['pending']} conversion left out, its code due after the run ends")
     print(f"controller codes {result['codes']}")
+    if result["misplaced"]:
+        print(f"valid pulses away from a due code, at cycles {result['misplaced']}")
 
     codes = result["codes"]
     if len(codes) < wanted:
         raise RunError(f"{len(codes)} valid codes, {wanted} expected")
     mismatch = sum(1 for a, b in zip(codes, result["bench_codes"]) if a != b)
     mismatch += abs(len(result["bench_codes"]) - len(codes))
+    mismatch += len(result["misplaced"])
     report("decode_mismatch", mismatch)
     if "x2_end" in calibration:
         report("cal_residue_mv", round(calibration["x2_end"] * 1e3, 4))

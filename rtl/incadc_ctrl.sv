@@ -12,7 +12,8 @@ module incadc_ctrl (
     output logic        cal,
     output logic        frc,
     output logic        valid,
-    output logic [11:0] code
+    output logic [11:0] code,
+    output logic        ch
 );
 
     localparam logic [8:0] LAST_NORMAL = 9'd259;
@@ -82,42 +83,36 @@ module incadc_ctrl (
     assign over_final = over || over_now;
     assign over_final_high = over ? over_high : v;
 
-    // Scale the calibrated value to 12 bits.
-    // code = floor(x * 2048 / den + 1/2) with den = 5 N (N - 1) / 2, which
-    // rounds to nearest with ties upward (an exact tie cannot occur for either
-    // N). This is floor(num / d) with num = 32 x + 1275 and d = 2550 for
-    // N = 256, or num = 256 x + 155 and d = 310 for N = 32. x is clamped a few
-    // codes past full scale, an offset of K d keeps num positive, and
-    // floor(num / d) = (num * m) >> k with m = ceil(2^k / d). That identity
-    // was checked for every num of the clamped range.
+    // Offset the calibrated value by den = 5 N (N - 1) / 2 and clamp it to
+    // 0 .. 2 den, the range that the scaler takes. An over-range stop takes
+    // the end of the range that its run points to.
     logic signed [19:0] difference;
-    logic signed [19:0] clamped;
-    logic        [23:0] numerator;
-    logic        [45:0] product;
-    logic signed [13:0] quotient;
-    logic        [11:0] scaled;
+    logic signed [20:0] shifted;
+    logic        [18:0] span;
+    logic        [18:0] scale_value;
 
-    always_comb begin
-        difference = five_d - offset;
-        if (mode_fast) begin
-            if (difference > 20'sd2490) clamped = 20'sd2490;
-            else if (difference < -20'sd2490) clamped = -20'sd2490;
-            else clamped = difference;
-            numerator = 24'(32'(clamped) * 32'sd256 + 32'sd155 + 32'sd637670);
-            product = 46'(numerator) * 46'd865921;
-            quotient = 14'(product >> 28) - 14'sd2057;
-        end else begin
-            if (difference > 20'sd163300) clamped = 20'sd163300;
-            else if (difference < -20'sd163300) clamped = -20'sd163300;
-            else clamped = difference;
-            numerator = 24'(32'(clamped) * 32'sd32 + 32'sd1275 + 32'sd5227500);
-            product = 46'(numerator) * 46'd1684301;
-            quotient = 14'(product >> 32) - 14'sd2050;
-        end
-        if (quotient > 14'sd2047) scaled = 12'h7ff;
-        else if (quotient < -14'sd2048) scaled = 12'h800;
-        else scaled = 12'(quotient);
-    end
+    assign difference = five_d - offset;
+    assign span = mode_fast ? 19'd4960 : 19'd326400;
+    assign shifted = 21'(difference) + (mode_fast ? 21'sd2480 : 21'sd163200);
+    assign scale_value = over_final ? (over_final_high ? span : 19'd0)
+                       : shifted[20] ? 19'd0
+                       : shifted[19:0] > {1'b0, span} ? span
+                       : shifted[18:0];
+
+    // Scale over the next conversion's first cycles
+    incadc_scale scaler (
+        .clk(clk),
+        .rst_n(local_rst_n),
+        .start(last_cycle && !cal),
+        .fast(mode_fast),
+        .value(scale_value),
+        .done(valid),
+        .code(code)
+    );
+
+    // Chopper state, bit 1 of the cycle count, so it is a register output
+    // that is 0 through the start-up wait and at the start of every conversion
+    assign ch = count[1];
 
     // Next conversion calibrates after start-up and after a mode change.
     // A calibration that hit the over-range stop is repeated.
@@ -146,8 +141,6 @@ module incadc_ctrl (
             rst_int <= 1'b1;
             cal <= 1'b0;
             frc <= 1'b0;
-            valid <= 1'b0;
-            code <= 12'd0;
         end else if (waiting) begin
             if (!ready_sync[1]) begin
                 ready_count <= 5'd0;
@@ -164,9 +157,6 @@ module incadc_ctrl (
                 offset <= five_d;
                 offset_valid <= offset_valid_next;
                 offset_fast <= mode_fast;
-            end else begin
-                code <= over_final ? (over_final_high ? 12'h7ff : 12'h800) : scaled;
-                valid <= 1'b1;
             end
             count <= 9'd0;
             mode_fast <= fast;
@@ -178,7 +168,6 @@ module incadc_ctrl (
             rst_int <= 1'b1;
             frc <= 1'b0;
         end else begin
-            valid <= 1'b0;
             count <= count + 9'd1;
             if (integrating) begin
                 acc1 <= acc1_next;
@@ -192,6 +181,80 @@ module incadc_ctrl (
             end
             rst_int <= count + 9'd1 < FIRST_INTEGRATION || over_now || over;
             frc <= count + 9'd1 == FIRST_INTEGRATION;
+        end
+    end
+
+endmodule
+
+// Scaler of the calibrated value, one quotient bit a cycle
+//
+// code = floor(x 2048 / den + 1/2) with den = 5 N (N - 1) / 2 rounds to
+// nearest with ties upward (an exact tie cannot occur for either N). With
+// value = x + den this is floor(numerator / divisor) - 2048, where numerator =
+// 32 value + 1275 and divisor = 2550 for N = 256, or numerator = 256 value +
+// 155 and divisor = 310 for N = 32. value spans 0 .. 2 den, so the quotient
+// spans 0 .. 4096 in 13 bits and the top 11 bits of the numerator are below
+// the divisor, which lets a restoring division start from them. The
+// testbench checks every value of the range.
+
+module incadc_scale (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        start,
+    input  logic        fast,
+    input  logic [18:0] value,
+    output logic        done,
+    output logic [11:0] code
+);
+
+    localparam logic [3:0] LAST_STEP = 4'd12;
+
+    logic [23:0] numerator;
+    logic        busy;
+    logic        divide_fast;
+    logic [3:0]  step;
+    logic [11:0] remainder;
+    logic [12:0] quotient;
+
+    // Compute one restoring step
+    logic [11:0] divisor;
+    logic [12:0] partial;
+    logic [13:0] trial;
+    logic [12:0] quotient_next;
+
+    assign numerator = fast ? {value[15:0], 8'd0} + 24'd155 : {value, 5'd0} + 24'd1275;
+    assign divisor = divide_fast ? 12'd310 : 12'd2550;
+    assign partial = {remainder, quotient[12]};
+    assign trial = {1'b0, partial} - {2'b00, divisor};
+    assign quotient_next = {quotient[11:0], !trial[13]};
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            busy <= 1'b0;
+            divide_fast <= 1'b0;
+            step <= 4'd0;
+            remainder <= 12'd0;
+            quotient <= 13'd0;
+            done <= 1'b0;
+            code <= 12'd0;
+        end else begin
+            done <= 1'b0;
+            if (start) begin
+                busy <= 1'b1;
+                divide_fast <= fast;
+                step <= 4'd0;
+                remainder <= {1'b0, numerator[23:13]};
+                quotient <= numerator[12:0];
+            end else if (busy) begin
+                step <= step + 4'd1;
+                remainder <= trial[13] ? partial[11:0] : trial[11:0];
+                quotient <= quotient_next;
+                if (step == LAST_STEP) begin
+                    busy <= 1'b0;
+                    done <= 1'b1;
+                    code <= quotient_next[12] ? 12'h7ff : {!quotient_next[11], quotient_next[10:0]};
+                end
+            end
         end
     end
 

@@ -4,7 +4,7 @@
 
 module incadc_ctrl_cosim (
     input  logic [4:0]  din,
-    output logic [15:0] dout
+    output logic [16:0] dout
 );
 
     // The input bridge reports X between its thresholds, and 0 -> X -> 1 would
@@ -14,7 +14,7 @@ module incadc_ctrl_cosim (
     always_comb
         for (int k = 0; k < 5; k++) level[k] = din[k] === 1'b1;
 
-    // din = {ready, v, fast, rst_n, clk}, dout = {code, valid, frc, cal, rst_int}
+    // din = {ready, v, fast, rst_n, clk}, dout = {ch, code, valid, frc, cal, rst_int}
     incadc_ctrl core (
         .clk(level[0]),
         .rst_n(level[1]),
@@ -25,7 +25,8 @@ module incadc_ctrl_cosim (
         .cal(dout[1]),
         .frc(dout[2]),
         .valid(dout[3]),
-        .code(dout[15:4])
+        .code(dout[15:4]),
+        .ch(dout[16])
     );
 
 endmodule

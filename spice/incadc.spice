@@ -1,10 +1,10 @@
 * Incremental ADC analog core
 
-.subckt incadc VDD VSS INP INN VREFP VREFN PHI1 PHI2 rsi cali frci v ready cclk
+.subckt incadc VDD VSS INP INN VREFP VREFN PHI1 PHI2 rsi cali frci v ready cclk chi
 
 xbias VDD VSS vbp vbpc vbnc vbn vcmo vcmi ready bias
 xph VDD VSS PHI1 PHI2 v rsi cali frci p1 p1b p1d p1db p1i p1ib p1c p1cb
-+ p2 p2b p2d p2db dp dpb dn dnb rs rsb frc cclk phases
++ p2 p2b p2d p2db dp dpb dn dnb rs rsb frc cclk chi ch chb phases
 xi1 VDD VSS INP INN VREFP VREFN vcmi vcmo vbp vbpc vbnc vbn x1p x1n
 + p1 p1b p1i p1ib p1c p1cb p2 p2b dp dpb dn dnb rs rsb integ1
 xi2 VDD VSS x1p x1n VREFP VREFN vcmi vcmo vbp vbpc vbnc vbn x2p x2n

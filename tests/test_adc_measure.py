@@ -18,32 +18,39 @@ def ideal_bits(u, cycles):
     return bits
 
 
-def cycle_waves(bits_per_conversion, cal_flags, codes, vdd=1.2, period=62.5e-9):
-    """Logic of a run, cycle by cycle: 4 reset cycles before each conversion, valid after"""
-    cycles = []
-    code = 0
-    finished = None
+def cycle_waves(bits_per_conversion, cal_flags, codes, cycles=32, latency=adc.SCALE_LATENCY, tail=None,
+                vdd=1.2, period=62.5e-9):
+    """Logic of a run, cycle by cycle: 4 reset cycles and `cycles` more for each conversion, reset
+    held after an over-range stop, and each calibrated code valid `latency` cycles after its end"""
+    rows = []
+    due = {}
     for bits, cal, result in zip(bits_per_conversion, cal_flags, codes):
-        for index in range(4 + len(bits)):
-            valid = index == 0 and finished is not None
-            if valid:
-                code = finished
-            cycles.append({"v": index >= 4 and bits[index - 4] > 0, "rsi": index < 4,
-                           "cali": cal, "valid": valid, "code": code})
-            finished = None
-        finished = None if cal else result
-    if finished is not None:
-        code = finished
-    cycles.append({"v": False, "rsi": True, "cali": False, "valid": finished is not None, "code": code})
+        for index in range(4 + cycles):
+            running = 4 <= index < 4 + len(bits)
+            rows.append({"v": running and bits[index - 4] > 0, "rsi": not running, "cali": cal,
+                         "valid": False, "code": 0})
+        if not cal:
+            due[len(rows) + latency] = result
+
+    # The next conversion starts after the last one; `tail` cycles of it end the run
+    tail = latency + 2 if tail is None else tail
+    for index in range(tail):
+        rows.append({"v": index % 2 == 0, "rsi": index < 4, "cali": False, "valid": False, "code": 0})
+    code = 0
+    for index, row in enumerate(rows):
+        if index in due:
+            code = due[index]
+            row["valid"] = True
+        row["code"] = code
 
     # Clock edges at (m + 1/2) periods end cycle m; levels change a quarter period later
-    time = np.arange(0, (len(cycles) + 0.5) * period, period / 16)
-    index = np.clip(np.floor(time / period + 0.25).astype(int), 0, len(cycles) - 1)
+    time = np.arange(0, (len(rows) + 0.5) * period, period / 16)
+    index = np.clip(np.floor(time / period + 0.25).astype(int), 0, len(rows) - 1)
     waves = {"time": time, "cclk": vdd * (np.floor(time / period + 0.5) > np.floor(time / period))}
     for name in ("v", "rsi", "cali", "valid"):
-        waves[name] = vdd * np.array([float(cycles[i][name]) for i in index])
+        waves[name] = vdd * np.array([float(rows[i][name]) for i in index])
     for bit in range(12):
-        waves[f"code{bit}"] = vdd * np.array([float((cycles[i]["code"] & 0xFFF) >> bit & 1) for i in index])
+        waves[f"code{bit}"] = vdd * np.array([float((rows[i]["code"] & 0xFFF) >> bit & 1) for i in index])
     return waves
 
 
@@ -92,7 +99,42 @@ def test_run_table_recovers_codes():
     result = adc.summarize(table, 32)
     assert result["bench_codes"] == [plus, minus]
     assert result["codes"] == [plus, minus]
+    assert result["misplaced"] == [] and result["pending"] == 0
     assert plus > 1000 and minus < -400
+
+
+def test_code_comes_after_the_scaling_latency():
+    print("decoding runs that end before and after the last code is due")
+    cal_bits = ideal_bits(0.0, 32)
+    plus_bits = ideal_bits(0.5, 32)
+    minus_bits = ideal_bits(-0.25, 32)
+    d_cal = adc.decode(cal_bits)
+    plus = adc.scaled_code(adc.decode(plus_bits) - d_cal, 32)
+    minus = adc.scaled_code(adc.decode(minus_bits) - d_cal, 32)
+    conversions = ([cal_bits, plus_bits, minus_bits], [True, False, False], [0, plus, minus])
+
+    # The run stops one cycle before the last code: that conversion is left out
+    waves = cycle_waves(*conversions, tail=adc.SCALE_LATENCY)
+    result = adc.summarize(adc.cycle_table(waves, 1.2), 32)
+    assert result["bench_codes"] == [plus] and result["codes"] == [plus]
+    assert result["pending"] == 1 and result["misplaced"] == []
+
+    # The code of a conversion comes out during the next one, SCALE_LATENCY cycles in
+    table = adc.cycle_table(cycle_waves(*conversions), 1.2)
+    rows = list(np.nonzero(table["valid"])[0])
+    starts = [conv["start_row"] for conv in adc.conversions(table)]
+    assert rows == [start + 32 + adc.SCALE_LATENCY for start in starts[1:3]]
+
+
+def test_valid_at_the_conversion_end_is_misplaced():
+    print("decoding a run whose valid pulses come without the scaling latency")
+    cal_bits = ideal_bits(0.0, 32)
+    plus_bits = ideal_bits(0.5, 32)
+    plus = adc.scaled_code(adc.decode(plus_bits) - adc.decode(cal_bits), 32)
+    waves = cycle_waves([cal_bits, plus_bits], [True, False], [0, plus], latency=0, tail=adc.SCALE_LATENCY + 2)
+    result = adc.summarize(adc.cycle_table(waves, 1.2), 32)
+    assert result["codes"] == [plus] and result["bench_codes"] == [plus]
+    assert len(result["misplaced"]) == 1
 
 
 def test_run_without_calibration_fails():
