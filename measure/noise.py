@@ -8,14 +8,28 @@ samples of rms sigma therefore give
     first stage:   sigma sqrt(sum of (N - 1 - j)^2) / (N (N - 1)/2)
     second stage:  sigma sqrt(N) / (k1 N (N - 1)/2)
 
-A sampled continuous spectrum S(f) (V^2/Hz) is folded into the first Nyquist band: the
-part below fs/2 is kept as it is, and everything above fs/2 is spread evenly over the
-band, as the wideband white part aliases. The folded spectrum is weighted by the
-decimator's response
+while noise that stays constant over a conversion reaches the second stage's result
+with 2/(k1 (N - 1)).
 
-    |H(f)|^2 = |sum over j of w[j] exp(-i 2 pi f j / fs)|^2 / (sum of w[j])^2
+A continuous spectrum S(f) (V^2/Hz) sampled at fclk is weighted by the decimator's
+response, which is periodic in fclk, so the integral over the whole spectrum holds
+every alias:
 
-and integrated over 0 to fs/2.
+    sigma^2 = integral of S(f) |H(f)|^2 df,  |H(f)|^2 = |sum of w[j] exp(-i 2 pi f j / fclk)|^2 / norm^2
+
+A +-1 square wave of fundamental fch (the chopper) moves the spectrum onto its odd
+harmonics:
+
+    S_ch(f) = sum over odd k of (2/(pi k))^2 [S(|f - k fch|) + S(f + k fch)]
+
+and the same integral with S_ch equals that of S against the chopped response
+
+    R_ch(f) = sum over odd k of (2/(pi k))^2 [|H(f + k fch)|^2 + |H(f - k fch)|^2]
+
+which is how it is computed. The spectrum is taken as zero outside the range it was
+simulated over. At each swap of the chopper the gate-side capacitance Cg carries its
+sampled voltage to the other summing node, about 2 sqrt(2 k T Cg)/Cs1 at the input,
+with the weight of the cycle in which the swap happens.
 """
 
 import os
@@ -23,6 +37,15 @@ import os
 import numpy as np
 
 BOLTZMANN = 1.380649e-23
+RESET_CYCLES = 4
+
+# Odd harmonics of the square wave kept: the weights left out sum to about 2e-4
+HARMONICS = 2001
+
+# Response grid points per decimator lobe (fclk/N), and the spectrum integrated
+# point by point up to this many clock periods, above which its mean response is used
+LOBE_POINTS = 32
+EXACT_PERIODS = 32
 
 
 class NoiseError(Exception):
@@ -70,6 +93,10 @@ def input_weights(cycles):
     return cycles - 1 - np.arange(cycles, dtype=float)
 
 
+def denominator(cycles):
+    return cycles * (cycles - 1) / 2
+
+
 def white_gain(cycles):
     """rms per conversion for unit-rms white samples at the first integrator's input"""
     weights = input_weights(cycles)
@@ -77,26 +104,133 @@ def white_gain(cycles):
 
 
 def second_stage_gain(cycles, k1):
-    return float(np.sqrt(cycles) / (k1 * cycles * (cycles - 1) / 2))
+    return float(np.sqrt(cycles) / (k1 * denominator(cycles)))
 
 
 def ktc_rms(capacitance, temperature_c):
     return float(np.sqrt(BOLTZMANN * (temperature_c + 273.15) / capacitance))
 
 
-def decimated_rms(frequency, density, fclk, cycles, points=4000):
-    """rms per conversion of a continuous input-referred spectrum sampled at fclk"""
-    frequency = np.asarray(frequency, dtype=float)
-    nyquist = fclk / 2
+def chop_states(cycles, bit, reset=RESET_CYCLES):
+    """Chopper state (+1 or -1) of every cycle of a conversion, reset cycles first
+
+    The state is bit `bit` of the controller's cycle count, which starts at 0 with the
+    first reset cycle: 0 gives +1.
+    """
+    count = np.arange(reset + cycles)
+    return np.where((count >> bit) & 1, -1.0, 1.0)
+
+
+def swap_cycles(cycles, bit, reset=RESET_CYCLES):
+    """True for each integration cycle that starts with a swap of the chopper"""
+    if reset < 1:
+        raise NoiseError("the chopper's first swap needs at least one reset cycle before it")
+    states = chop_states(cycles, bit, reset)
+    return states[reset:] != states[reset - 1:-1]
+
+
+def chop_frequency(fclk, bit):
+    """Fundamental of the square wave that bit `bit` of the cycle count makes"""
+    return fclk / 2 ** (bit + 1)
+
+
+def check_spectrum(frequency, fclk, cycles):
     if frequency[0] > fclk / (100 * cycles) or frequency[-1] < 10 * fclk:
         raise NoiseError("the spectrum must run from well below fclk/N to at least 10 fclk")
-    aliased = rms(frequency, density, nyquist, frequency[-1]) ** 2 / nyquist
 
-    # Baseband grid, log-spaced from the spectrum's start, and the decimator's response
-    grid = np.unique(np.concatenate((np.geomspace(frequency[0], nyquist, points),
-                                     np.linspace(frequency[0], nyquist, points))))
-    folded = np.interp(grid, frequency, np.asarray(density, dtype=float) ** 2) + aliased
+
+def power_at(frequency, density, at):
+    """Power density at any frequency, linear in log frequency, zero outside the spectrum"""
+    frequency = np.asarray(frequency, dtype=float)
+    at = np.asarray(at, dtype=float)
+    power = np.zeros(at.shape)
+    inside = (at >= frequency[0]) & (at <= frequency[-1])
+    power[inside] = np.interp(np.log(at[inside]), np.log(frequency), np.asarray(density, dtype=float) ** 2)
+    return power
+
+
+def harmonic_weights(harmonics=HARMONICS):
+    """Odd harmonics of a +-1 square wave and their power, (2/(pi k))^2"""
+    order = np.arange(1, harmonics + 1, 2, dtype=float)
+    return order, (2 / (np.pi * order)) ** 2
+
+
+def chopped_density(frequency, density, fch, at, harmonics=HARMONICS):
+    """Density (V/sqrt(Hz)) at `at` of the spectrum multiplied by a square wave of fundamental fch"""
+    at = np.asarray(at, dtype=float)
+    power = np.zeros(at.shape)
+    for order, weight in zip(*harmonic_weights(harmonics)):
+        shift = order * fch
+        power += weight * (power_at(frequency, density, np.abs(at - shift))
+                           + power_at(frequency, density, at + shift))
+    return np.sqrt(power)
+
+
+def response(weights, norm, points):
+    """|H|^2 of a decimator on `points` frequencies spread evenly over one clock period"""
+    return np.abs(np.fft.fft(np.asarray(weights, dtype=float), points)) ** 2 / norm ** 2
+
+
+def chopped_response(plain, fclk, fch, harmonics=HARMONICS):
+    """R_ch on the grid of `plain` (|H|^2 over one period), for a chopper of fundamental fch"""
+    points = len(plain)
+    grid = np.arange(points) * fclk / points
+    chopped = np.zeros(points)
+    rolled = {}
+    for order, weight in zip(*harmonic_weights(harmonics)):
+        offset = order * fch / fclk * points
+        if abs(offset - round(offset)) < 1e-6:
+            # A shift by whole grid steps: collect the weights, roll once below
+            step = int(round(offset)) % points
+            rolled[step] = rolled.get(step, 0.0) + weight
+        else:
+            shift = order * fch
+            chopped += weight * (np.interp(grid + shift, grid, plain, period=fclk)
+                                 + np.interp(grid - shift, grid, plain, period=fclk))
+    for step, weight in rolled.items():
+        chopped += weight * (np.roll(plain, -step) + np.roll(plain, step))
+    return chopped
+
+
+def weighted_rms(frequency, density, fclk, weights, norm, chop=None, harmonics=HARMONICS):
+    """rms per conversion of a continuous spectrum sampled at fclk and weighted by a decimator"""
+    frequency = np.asarray(frequency, dtype=float)
+    check_spectrum(frequency, fclk, len(weights))
+    points = LOBE_POINTS * 2 ** int(np.ceil(np.log2(len(weights))))
+    periodic = response(weights, norm, points)
+    if chop is not None:
+        periodic = chopped_response(periodic, fclk, chop, harmonics)
+    grid = np.arange(points) * fclk / points
+
+    # Point by point up to EXACT_PERIODS clock periods, on an even and a log-spaced grid
+    split = min(frequency[-1], EXACT_PERIODS * fclk)
+    step = fclk / points
+    even = np.arange(np.ceil(frequency[0] / step) * step, split, step)
+    near = np.unique(np.concatenate((even, np.geomspace(frequency[0], split, 4000))))
+    weighted = power_at(frequency, density, near) * np.interp(near, grid, periodic, period=fclk)
+    total = np.trapezoid(weighted, near)
+
+    # Above it the spectrum is smooth over a clock period: use the mean response
+    if split < frequency[-1]:
+        total += rms(frequency, density, split, frequency[-1]) ** 2 * periodic.mean()
+    return float(np.sqrt(total))
+
+
+def decimated_rms(frequency, density, fclk, cycles, chop=None, harmonics=HARMONICS):
+    """rms per conversion of a first-stage input-referred spectrum; chop is fch in Hz"""
     weights = input_weights(cycles)
-    phase = np.exp(-2j * np.pi * np.outer(grid / fclk, np.arange(cycles)))
-    response = np.abs(phase @ weights) ** 2 / weights.sum() ** 2
-    return float(np.sqrt(np.trapezoid(folded * response, grid)))
+    return weighted_rms(frequency, density, fclk, weights, weights.sum(), chop, harmonics)
+
+
+def second_stage_rms(frequency, density, fclk, cycles, k1):
+    """rms per conversion of a spectrum at the second integrator's input, referred to x1"""
+    weights = np.full(cycles, 1 / k1)
+    return weighted_rms(frequency, density, fclk, weights, denominator(cycles))
+
+
+def swap_rms(gate_capacitance, cs1, temperature_c, cycles, bit, reset=RESET_CYCLES):
+    """Input-referred rms per conversion of the charge that Cg carries at each swap"""
+    per_swap = 2 * np.sqrt(2 * BOLTZMANN * (temperature_c + 273.15) * gate_capacitance) / cs1
+    weights = input_weights(cycles)
+    swapped = weights[swap_cycles(cycles, bit, reset)]
+    return float(per_swap * np.sqrt(np.sum(swapped ** 2)) / weights.sum())

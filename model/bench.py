@@ -42,9 +42,26 @@ def capacitors(corner):
     }
 
 
+def chopper(corner):
+    """Chopping bit and Cg (farads, mean of both gate-side nets) of OTA1 as simulated"""
+    with open(corner.netlist) as handle:
+        text = handle.read()
+    if not netlist.chopped(text, "ota1"):
+        print("ota1: no chopper in this netlist")
+        return None, 0.0
+    nets = blocks.gate_capacitance(corner)
+    for gate, found in nets.items():
+        print(f"{gate} ({found['net']}): wiring {found['wiring'] * 1e15:.1f} fF, {found['count']} transistors "
+              f"{found['devices'] * 1e15:.1f} fF, Cg {found['total'] * 1e15:.1f} fF")
+    gate = float(np.mean([found["total"] for found in nets.values()]))
+    print(f"ota1: chopped by bit {loop.CHOP_BIT} of the cycle count, Cg {gate * 1e15:.1f} fF")
+    return loop.CHOP_BIT, gate
+
+
 def parameters(corner):
     """Loop parameters from the netlist's capacitors and the block benches"""
     caps = capacitors(corner)
+    chop_bit, gate = chopper(corner)
     cs1, ci1, cp1 = caps["cs1"], caps["ci1"], caps["cp1"]
     cs2a, cs2b, ci2, cp2 = caps["cs2a"], caps["cs2b"], caps["ci2"], caps["cp2"]
 
@@ -62,7 +79,7 @@ def parameters(corner):
     polarity, offset = blocks.comparator(corner)
     params = loop.Params(vref=corner.vref, cs1=cs1, ci1=ci1, cp1=cp1, cs2a=cs2a, cs2b=cs2b, ci2=ci2, cp2=cp2,
                          ota1=otas["ota1"], ota2=otas["ota2"], settle_time=settle_time(corner.fclk),
-                         cmp_offset=offset, cmp_polarity=polarity)
+                         cmp_offset=offset, cmp_polarity=polarity, cg=gate, chop_bit=chop_bit)
     print(f"k1 {params.k1:.5f}, k2 {params.k2:.5f}, r {params.r:.4f}, comparator polarity {polarity:+d}, "
           f"offset {offset * 1e6:.1f} uV, settling time {params.settle_time * 1e9:.2f} ns")
     return params

@@ -1,11 +1,14 @@
 """Model parameters from block simulations at the corner that signoff sets"""
 
 import os
+import re
 import shutil
 import subprocess
 import time
 
 import numpy as np
+
+from model import netlist
 
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -46,8 +49,9 @@ def run_deck(corner, name, template, values=None, params=None):
         body = handle.read()
     for key, value in (values or {}).items():
         body = body.replace(f"@{key}@", str(value))
-    if "@" in body.split(".control")[-1].replace("@CELL@", ""):
-        raise BlockError(f"{template} has a marker left unfilled")
+    left = re.findall(r"@[A-Z]+@", body)
+    if left:
+        raise BlockError(f"{template} has markers left unfilled: {' '.join(sorted(set(left)))}")
     title, rest = body.split("\n", 1)
     lines = [title, f".include {corner.header}", f".include {corner.netlist}"]
     if params:
@@ -92,9 +96,16 @@ def read_columns(path):
     return {name.lower(): data[:, index] for index, name in enumerate(header)}
 
 
+def cell_values(corner, cell):
+    """Deck markers of one OTA: its name and the chopper's ports held straight (ch = 0)"""
+    with open(corner.netlist) as handle:
+        text = handle.read()
+    return {"CELL": cell, "CHOP": "0 VDD" if netlist.chopped(text, cell) else ""}
+
+
 def ota_transfer(corner, cell):
     """Output range and the input each output needs, offset removed"""
-    folder = run_deck(corner, f"{cell}_dc", "ota_dc.sp", {"CELL": cell})
+    folder = run_deck(corner, f"{cell}_dc", "ota_dc.sp", cell_values(corner, cell))
     data = read_columns(os.path.join(folder, "transfer.txt"))
     vid, vout = data[list(data)[0]], data["vout"]
 
@@ -118,7 +129,7 @@ def ota_transfer(corner, cell):
 def ota_settling(corner, cell, cs, ci, cp, cl, rdrive):
     """Closed-loop time constant and slew rate of an OTA in its integrator"""
     params = {"cs": cs, "ci": ci, "cp": cp, "cl": cl, "rdrive": rdrive}
-    folder = run_deck(corner, f"{cell}_step", "ota_step.sp", {"CELL": cell}, params)
+    folder = run_deck(corner, f"{cell}_step", "ota_step.sp", cell_values(corner, cell), params)
     data = read_columns(os.path.join(folder, "step.txt"))
     t, x = data["time"], data["vout"]
 
@@ -155,3 +166,73 @@ def comparator(corner):
         raise BlockError(f"the comparator flipped {len(flips)} times under the ramp")
     index = flips[0]
     return polarity, float(-(ramp[index] + ramp[index + 1]) / 2)
+
+
+# Integrator ports held in PHI1 with the reset on and the chopper straight
+HIGH_PORTS = {"p1", "p1i", "p1cb", "p2b", "dpb", "dnb", "rs", "chb"}
+LOW_PORTS = {"vss", "p1b", "p1ib", "p1c", "p2", "dp", "dn", "rsb", "ch"}
+NAMED_PORTS = {"vdd", "inp", "inn", "vrefp", "vrefn", "vcmi", "vcmo", "vbp", "vbpc", "vbnc", "vbn", "x1p", "x1n"}
+
+# Operating-point values that make up each terminal's capacitance
+TERMINAL_PARAMS = {"g": ("cgg", "cgsol", "cgdol"), "d": ("cdd", "cgdol", "cjd"), "s": ("css", "cgsol", "cjs")}
+
+
+def integrator_ports(ports):
+    """Deck node for each port of integ1"""
+    nodes = []
+    for port in ports:
+        name = port.lower()
+        if name in HIGH_PORTS:
+            nodes.append("VDD")
+        elif name in LOW_PORTS:
+            nodes.append("0")
+        elif name in NAMED_PORTS:
+            nodes.append(name)
+        else:
+            raise BlockError(f"integ1 port {port} has no drive in the capacitance deck")
+    return nodes
+
+
+def terminal_capacitance(values, terminals):
+    """Capacitance that a MOS puts on a net from its operating-point values"""
+    if set(terminals) == set(netlist.TERMINALS):
+        return 0.0
+    if len(terminals) != 1 or terminals not in TERMINAL_PARAMS:
+        raise BlockError(f"a transistor with terminals {terminals} on one net is not handled")
+    return sum(values[name] for name in TERMINAL_PARAMS[terminals])
+
+
+def gate_capacitance(corner):
+    """Cg of each gate-side net of OTA1's input chopper: wiring plus transistors, farads"""
+    with open(corner.netlist) as handle:
+        text = handle.read()
+    nets = netlist.gate_side(text, corner.cap)
+    if "cmc" not in {word.lower() for line in netlist.subckt(text, "integ1") for word in line.split()}:
+        raise BlockError("integ1 has no net cmc for the capacitance deck to hold")
+
+    # Print each operating-point value once
+    wanted = {}
+    for found in nets.values():
+        for path, model, terminals in found["devices"]:
+            for name in TERMINAL_PARAMS.get(terminals, ()):
+                wanted[f"@n.xdut.{path}.n{model}[{name}]"] = (path, name)
+    prints = "\n".join(f"print {key}" for key in wanted)
+    ports = " ".join(integrator_ports(netlist.header(text, "integ1")))
+    folder = run_deck(corner, "gate_cap", "gate_cap.sp", {"PORTS": ports, "PRINTS": prints})
+
+    # Read the values back from the log
+    with open(os.path.join(folder, "ngspice.log")) as log:
+        printed = dict(re.findall(r"^(@\S+\[\w+\])\s*=\s*(\S+)", log.read(), re.MULTILINE))
+    values = {}
+    for key, (path, name) in wanted.items():
+        if key not in printed:
+            raise BlockError(f"gate_cap: ngspice printed no {key}")
+        values.setdefault(path, {})[name] = float(printed[key])
+
+    result = {}
+    for gate, found in nets.items():
+        devices = sum(terminal_capacitance(values.get(path, {}), terminals)
+                      for path, _, terminals in found["devices"])
+        result[gate] = {"net": found["net"], "wiring": found["wiring"], "devices": devices,
+                        "total": found["wiring"] + devices, "count": len(found["devices"])}
+    return result

@@ -23,6 +23,22 @@ rises monotonically with x', so x' is found by inverting a table of it. Beyond t
 ends of the OTA's transfer curve x' is held at them, which is the clipping at each
 OTA's output range.
 
+Chopping. OTA1's offset is inside its choppers, so its summing node sits at
+s = e1(x1) - c[n] Vos1, where c[n] is the chopper state in cycle n: +1 when bit b of the
+controller's cycle count is 0, and the count starts at 0 with the first of the four
+reset cycles. The finite-gain term is not chopped, because Ci1 closes the loop outside
+both choppers. The chopper takes its new state at the start of PHI1, when Cs1 is off the
+summing node, and at a swap the gate-side capacitance Cg carries its voltage to the
+other summing node. Charge on the summing node in PHI1 gives x1m, the output that Cs2a
+samples:
+
+    Ci1 x1m + H e1(x1m) = Ci1 x1 + H e1(x1) + H (c[n] - c[n-1]) Vos1 + q[n]
+    q[n] = -2 Cg (e1(x1) - c[n-1] Vos1)   at a swap (c[n] = -c[n-1]), else 0
+
+with H = Ci1 + Cp1 + Cg. The reset holds the summing nodes at vcmi, which counts as
+c[-1] = 0. PHI2 then moves x1m to x1' by the balance above with Cs1 c[n] Vos1 in place
+of Cs1 Vos1. Without chopping c[n] = 1 and Cg = 0, and the model is the one above.
+
 Incomplete settling. The output moves by dx = x' - x in PHI2 and keeps the error
 
     eps = exp(-T/tau)                                  for |dx| <= SR tau
@@ -52,8 +68,13 @@ from dataclasses import dataclass, field, replace
 
 import numpy as np
 
+from measure.noise import RESET_CYCLES, chop_states
+
 DECODER_R = 2.4
 OVER_RANGE_RUN = 16
+
+# Bit of the controller's cycle count that drives the chopper (fclk/4)
+CHOP_BIT = 1
 
 
 @dataclass
@@ -92,6 +113,8 @@ class Params:
     reset_gain: float = 0.0
     sigma1: float = 0.0
     sigma2: float = 0.0
+    cg: float = 0.0
+    chop_bit: int = None
 
     @property
     def k1(self):
@@ -131,22 +154,35 @@ def settle_error(step, tau, slew, time):
 class Integrator:
     """One switched-capacitor integrator solved through its charge balance"""
 
-    def __init__(self, ota, cs, ci, cp, settle_time):
+    def __init__(self, ota, cs, ci, cp, settle_time, cg=0.0):
         self.ota = ota
         self.cs = cs
         self.ci = ci
-        self.hold = ci + cp
-        self.total = ci + cp + cs
+        self.cg = cg
+        self.hold = ci + cp + cg
+        self.total = self.hold + cs
         self.settle_time = settle_time
         self.table_x = ota.output
         self.table_q = ci * ota.output + self.total * ota.error
-        if np.any(np.diff(self.table_q) <= 0):
+        self.table_hold = ci * ota.output + self.hold * ota.error
+        if np.any(np.diff(self.table_q) <= 0) or np.any(np.diff(self.table_hold) <= 0):
             raise ValueError("the OTA transfer curve is not monotonic")
 
-    def step(self, x, charge):
+    def chop(self, x, state, previous):
+        """Output after PHI1, in which the chopper goes from `previous` to `state`"""
+        if state == previous:
+            return x
+        error = np.interp(x, self.ota.output, self.ota.error)
+        charge = self.hold * (state - previous) * self.ota.offset
+        if state * previous < 0:
+            charge = charge - 2 * self.cg * (error - previous * self.ota.offset)
+        balance = self.ci * x + self.hold * error + charge
+        return np.interp(balance, self.table_hold, self.table_x)
+
+    def step(self, x, charge, state=1.0):
         """New output after PHI2, for the charge delivered by the sampling capacitors"""
         error = np.interp(x, self.ota.output, self.ota.error)
-        balance = self.ci * x + self.hold * error + charge + self.cs * self.ota.offset
+        balance = self.ci * x + self.hold * error + charge + self.cs * state * self.ota.offset
         final = np.interp(balance, self.table_q, self.table_x)
         moved = final - x
         return x + (1 - settle_error(moved, self.ota.tau, self.ota.slew, self.settle_time)) * moved
@@ -155,9 +191,15 @@ class Integrator:
 def convert(params, inputs, cycles, seed=None, trace=False):
     """Decisions of one conversion for each input; returns D and, on request, states"""
     u = np.atleast_1d(np.asarray(inputs, dtype=float))
-    first = Integrator(params.ota1, params.cs1, params.ci1, params.cp1, params.settle_time)
+    first = Integrator(params.ota1, params.cs1, params.ci1, params.cp1, params.settle_time, params.cg)
     second = Integrator(params.ota2, params.cs2a, params.ci2, params.cp2, params.settle_time)
     rng = np.random.default_rng(seed)
+
+    # Chopper states of the integration cycles; the reset holds the summing nodes at vcmi
+    if params.chop_bit is None:
+        states, previous = np.ones(cycles), 1.0
+    else:
+        states, previous = chop_states(cycles, params.chop_bit)[RESET_CYCLES:], 0.0
 
     x1 = params.reset_offset + params.reset_gain * u
     x2 = np.zeros_like(u)
@@ -167,7 +209,7 @@ def convert(params, inputs, cycles, seed=None, trace=False):
     stopped = np.zeros(u.shape, dtype=bool)
     peak1 = np.abs(x1)
     peak2 = np.zeros_like(u)
-    bits = []
+    bits, sampled, held = [], [], []
 
     for n in range(cycles):
         # decide, the first decision forced
@@ -179,14 +221,23 @@ def convert(params, inputs, cycles, seed=None, trace=False):
         if trace:
             bits.append(v.copy())
 
+        # set the chopper in PHI1, where Cs2a samples x1
+        x1 = first.chop(x1, states[n], previous)
+        previous = states[n]
+        peak1 = np.maximum(peak1, np.abs(x1))
+
         # integrate both stages in PHI2
         w1 = rng.normal(0.0, params.sigma1, u.shape) if params.sigma1 > 0 else 0.0
         w2 = rng.normal(0.0, params.sigma2, u.shape) if params.sigma2 > 0 else 0.0
         charge1 = params.cs1 * (u + w1 - v * params.vref)
         charge2 = params.cs2a * (x1 + w2) - params.cs2b * v * params.vref
-        x1, x2 = first.step(x1, charge1), second.step(x2, charge2)
+        if trace:
+            sampled.append(x1.copy())
+        x1, x2 = first.step(x1, charge1, states[n]), second.step(x2, charge2)
         peak1 = np.maximum(peak1, np.abs(x1))
         peak2 = np.maximum(peak2, np.abs(x2))
+        if trace:
+            held.append(x1.copy())
 
     # Over-range stop: full scale in the direction of the last decision
     full = denominator(cycles) * 2047 / 2048
@@ -194,6 +245,8 @@ def convert(params, inputs, cycles, seed=None, trace=False):
     result = {"d": d, "peak_x1": peak1, "peak_x2": peak2, "stopped": stopped}
     if trace:
         result["bits"] = np.array(bits)
+        result["x1_phi1"] = np.array(sampled)
+        result["x1_phi2"] = np.array(held)
     return result
 
 

@@ -35,8 +35,8 @@ def number(text):
     return float(match.group(1)) * SUFFIX.get(match.group(2) or "", 1.0)
 
 
-def subckt(text, name):
-    """Lines of one subcircuit, continuation lines joined"""
+def subckt_lines(text):
+    """Lines of a netlist with continuation lines joined and comments dropped"""
     lines = []
     for raw in text.splitlines():
         line = raw.strip()
@@ -44,8 +44,13 @@ def subckt(text, name):
             lines[-1] += " " + line[1:]
         elif line and not line.startswith("*"):
             lines.append(line)
+    return lines
+
+
+def subckt(text, name):
+    """Lines of one subcircuit, continuation lines joined"""
     body = None
-    for line in lines:
+    for line in subckt_lines(text):
         words = line.split()
         if words[0].lower() == ".subckt" and words[1].lower() == name.lower():
             body = []
@@ -56,7 +61,16 @@ def subckt(text, name):
     raise NetlistError(f"no subcircuit {name} in the netlist")
 
 
-def capacitors(lines, corner="typ"):
+def header(text, name):
+    """Port names of one subcircuit"""
+    for line in subckt_lines(text):
+        words = line.split()
+        if words[0].lower() == ".subckt" and words[1].lower() == name.lower():
+            return [word for word in words[2:] if "=" not in word]
+    raise NetlistError(f"no subcircuit {name} in the netlist")
+
+
+def capacitors(lines, corner="typ", required=True):
     """(net a, net b, farads) for every capacitor and cap_cmim instance"""
     area = CAP_AREA.get(corner)
     if area is None:
@@ -71,7 +85,7 @@ def capacitors(lines, corner="typ"):
             size = dict(word.lower().split("=", 1) for word in words[4:] if "=" in word)
             width, length = number(size["w"]) * 1e6, number(size["l"]) * 1e6
             found.append((words[1], words[2], area * width * length + CJSW * 2 * (width + length)))
-    if not found:
+    if required and not found:
         raise NetlistError("the subcircuit holds no capacitor")
     return found
 
@@ -160,3 +174,83 @@ def integrator(text, name, chain, corner="typ"):
 
 FIRST = Chain(plates=[("cip", "cop")], summing="sumn", output="x1p")
 SECOND = Chain(plates=[("aip", "aop"), ("bip", "bop")], summing="sumn", output="x2p")
+
+
+# OTA ports, and the two that a chopped OTA adds
+OTA_PORTS = ["vdd", "vss", "inp", "inn", "outp", "outn", "vbp", "vbpc", "vbnc", "vbn", "vcmo",
+             "p1", "p1b", "p2", "p2b", "cmc"]
+CHOPPER_PORTS = ["ch", "chb"]
+GATE_NETS = ("ginp", "ginn")
+MOS_MODEL = re.compile(r"sg13_(lv|hv)_[np]mos")
+TERMINALS = "dgsb"
+
+
+def chopped(text, cell):
+    """True when the cell has the chopper's control ports after the OTA's own"""
+    ports = [port.lower() for port in header(text, cell)]
+    if ports == OTA_PORTS + CHOPPER_PORTS:
+        return True
+    if ports == OTA_PORTS:
+        return False
+    raise NetlistError(f"{cell} has ports {' '.join(ports)}, neither an OTA's nor a chopped OTA's")
+
+
+def instances(lines, cell):
+    """Names of the instances of one subcircuit in a list of lines"""
+    found = []
+    for line in lines:
+        words = [word for word in line.split() if "=" not in word]
+        if words[0][0].lower() == "x" and words[-1].lower() == cell.lower():
+            found.append(words[0])
+    return found
+
+
+def chopper_nets(text, cell="integ1", ota="ota1"):
+    """Lines that hold the gate-side nets of OTA1's input chopper, their path and names
+
+    A flat extraction keeps OTA1's nets inside the integrator under the instance's
+    prefix (xota_ginp); a schematic keeps them inside OTA1 (ginp).
+    """
+    lines = subckt(text, cell)
+    nets = {word.lower() for line in lines for word in line.split()[1:] if "=" not in word}
+    flat = {}
+    for gate in GATE_NETS:
+        named = sorted(net for net in nets if re.fullmatch(rf".+[_./]{gate}", net))
+        if len(named) > 1:
+            raise NetlistError(f"{cell} has several nets that could be {gate}: {', '.join(named)}")
+        flat[gate] = named[0] if named else None
+    if all(flat.values()):
+        return lines, "", flat
+    if any(flat.values()):
+        raise NetlistError(f"{cell} holds only one of the nets {' and '.join(GATE_NETS)}")
+
+    placed = instances(lines, ota)
+    if len(placed) != 1:
+        raise NetlistError(f"no net {' or '.join(GATE_NETS)} in {cell}, and {len(placed)} instances of {ota}")
+    inner = subckt(text, ota)
+    names = {word.lower() for line in inner for word in line.split()[1:] if "=" not in word}
+    missing = [gate for gate in GATE_NETS if gate not in names]
+    if missing:
+        raise NetlistError(f"no net {' or '.join(missing)} in {ota}: its input has no chopper in this netlist")
+    return inner, placed[0].lower() + ".", {gate: gate for gate in GATE_NETS}
+
+
+def gate_side(text, corner="typ", cell="integ1", ota="ota1"):
+    """Wiring capacitance of each gate-side net and the MOS terminals on it"""
+    lines, prefix, nets = chopper_nets(text, cell, ota)
+    caps = capacitors(lines, corner, required=False)
+    found = {}
+    for gate, net in nets.items():
+        wiring = sum(value for a, b, value in caps if net in (a.lower(), b.lower()))
+        devices = []
+        for line in lines:
+            words = line.split()
+            if words[0][0].lower() != "x" or len(words) < 6 or not MOS_MODEL.fullmatch(words[5].lower()):
+                continue
+            on_net = "".join(terminal for terminal, node in zip(TERMINALS, words[1:5]) if node.lower() == net)
+            if on_net:
+                devices.append((prefix + words[0].lower(), words[5].lower(), on_net))
+        if not devices:
+            raise NetlistError(f"no transistor on {net} in {cell}")
+        found[gate] = {"net": net, "wiring": wiring, "devices": devices}
+    return found

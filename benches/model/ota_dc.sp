@@ -12,7 +12,7 @@ vp2b p2b 0 0
 vid dif 0 0
 eip inp vcmi dif 0 0.5
 ein inn vcmi dif 0 -0.5
-xdut VDD 0 inp inn outp outn vbp vbpc vbnc vbn vcmo p1 p1b p2 p2b cmc @CELL@
+xdut VDD 0 inp inn outp outn vbp vbpc vbnc vbn vcmo p1 p1b p2 p2b cmc @CHOP@ @CELL@
 
 * Drive cmc where the CMFB capacitors settle: charged to vcmo - vbp in PHI2, they sit
 * between the output common mode and cmc in PHI1

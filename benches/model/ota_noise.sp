@@ -10,7 +10,7 @@ vp2b p2b 0 0
 
 * Capacitors as in the settling bench. The DAC drive and the summing nodes' DC paths are
 * noiseless here: the switches' noise is counted as kT/C apart from this run
-xdut VDD 0 sump sumn outp outn vbp vbpc vbnc vbn vcmo p1 p1b p2 p2b cmc @CELL@
+xdut VDD 0 sump sumn outp outn vbp vbpc vbnc vbn vcmo p1 p1b p2 p2b cmc @CHOP@ @CELL@
 bcm cmc 0 v = (v(outp) + v(outn))/2 - v(vcmo) + v(vbp)
 csp platep sumn {cs}
 csn platen sump {cs}
