@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists sim test pytest signoff sweeps sweep-overrange sweep-ramp sweep-timing sweep-crossings clean
+.PHONY: all netlists sim test pytest signoff sweeps sweep-overrange sweep-ramp sweep-timing sweep-crossings sweep-headroom clean
 
 all: netlists rtl layout
 
@@ -48,7 +48,7 @@ signoff: all
 # long records outside CI, one bench at typical each
 SWEEP := signoff sim sweeps/sweeps.toml --corner tt --samples 0
 
-sweeps: sweep-overrange sweep-ramp sweep-timing sweep-crossings
+sweeps: sweep-overrange sweep-ramp sweep-timing sweep-crossings sweep-headroom
 
 sweep-overrange: all
 	$(SWEEP) adc_overrange --out build/sweeps/overrange
@@ -62,12 +62,23 @@ sweep-timing: all
 	  echo "$$start $$end" | awk '{printf "adc_timing: %.1f s for 24 cycles, %.2f s a cycle\n", $$2 - $$1, ($$2 - $$1) / 24}'
 
 # block benches at the crossings of the ranges, one run folder each (make -j4 sweep-crossings)
-CROSS_CORNERS := ss_cold_lv ff_hot_lv ss_cold_bcs ff_hot_wcs
+CROSS_CORNERS := ss_cold_lv ff_hot_lv ss_cold_bcs ff_hot_wcs ff_hot_lv_wcs
 CROSS_BENCHES := bias_start ota1_dc ota1_loop ota2_loop int1_settle int2_cm sw_res cmp_dec phases_chk
 CROSS_RUNS := $(foreach c,$(CROSS_CORNERS),$(foreach b,$(CROSS_BENCHES),build/sweeps/crossings/$(b).$(c)/run.log))
 
 sweep-crossings: $(CROSS_RUNS)
 	@grep -h ' = ' $(CROSS_RUNS) | sort
+
+# OTA1 headroom at the corners and crossings; it reads device names, so the schematic is simulated
+HEADROOM_CORNERS := tt ss_cold ff_hot $(CROSS_CORNERS)
+
+sweep-headroom: all
+	@mkdir -p build/sweeps/headroom
+	@for corner in $(HEADROOM_CORNERS); do \
+	  signoff sim sweeps/crossings.toml ota1_headroom --corner $$corner --schematic --samples 0 \
+	    --out build/sweeps/headroom/$$corner >build/sweeps/headroom.$$corner.log 2>&1 || exit 1; \
+	  echo "$$corner: $$(grep -o 'headroom_min_mv=[-0-9.]*' build/sweeps/headroom.$$corner.log)"; \
+	done
 
 build/sweeps/crossings/%/run.log: all
 	@mkdir -p $(@D)

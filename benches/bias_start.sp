@@ -8,9 +8,10 @@ rsup nsup VDD 2
 xdut VDD 0 vbp vbpc vbnc vbn vcmo vcmi ready bias
 
 * OTA gate loads, ota1 and ota2 together
-xlbp VDD vbp VDD VDD sg13_lv_pmos w=72u l=0.5u ng=8 m=1
-xlbpc VDD vbpc VDD VDD sg13_lv_pmos w=72u l=0.4u ng=8 m=1
-xlbn 0 vbn 0 0 sg13_lv_nmos w=96u l=1u ng=8 m=1
+xlbp VDD vbp VDD VDD sg13_lv_pmos w=78u l=0.5u ng=8 m=1
+xlbp1 VDD vbp VDD VDD sg13_lv_pmos w=19.2u l=1u ng=2 m=1
+xlbpc VDD vbpc VDD VDD sg13_lv_pmos w=192u l=0.3u ng=24 m=1
+xlbn 0 vbn 0 0 sg13_lv_nmos w=438u l=1u ng=48 m=1
 xcbnc vbnc 0 cap_cmim w=5.8e-6 l=5.8e-6 m=1
 xccmo vcmo 0 cap_cmim w=11.5e-6 l=11.5e-6 m=1
 xccmi vcmi 0 cap_cmim w=14.1e-6 l=14.1e-6 m=1

@@ -1,4 +1,4 @@
-OTA1 loop gain in the first integrator
+OTA1 loop gain in the first integrator, in both chopper states
 
 * bias from the bias cell, so each corner has its own currents
 vdd VDD 0 {vdd}
@@ -21,9 +21,15 @@ rp2b p2b p2bs 200
 rrs rs rss 200
 rrsb rsb rsbs 200
 
+* chopper levels through 200 Ohm, straight first
+vch chs 0 dc 0
+vchb chbs 0 dc {vdd}
+rch ch chs 200
+rchb chb chbs 200
+
 * integrator in its integration phase
 vddo VDDO 0 {vdd}
-xdut VDDO 0 gp gn outp outn vbp vbpc vbnc vbn vcmo p1 p1b p2 p2b cmc ota1
+xdut VDDO 0 gp gn outp outn vbp vbpc vbnc vbn vcmo p1 p1b p2 p2b cmc ch chb ota1
 xcfp outn sp cap_cmim w=36.51u l=36.51u
 xcfn outp sn cap_cmim w=36.51u l=36.51u
 xcs0p sp ap0 cap_cmim w=12.91u l=12.91u
@@ -61,85 +67,121 @@ rsn sn vcmi 1e9
 rmp outp cm 1e9
 rmn outn cm 1e9
 vshift cmc cm dc 0
-rhold cmc ch 1e12
-vhold ch 0 dc 0
+rhold cmc cmh 1e12
+vhold cmh 0 dc 0
 
 .options method=gear reltol=1e-4
-.tran 1n 1.25u
-.save v(outp) v(outn) v(sp) v(sn) v(gp) v(gn) v(cmc) v(vbp) v(VDDO) v(xdut.tail) i(vinjp) i(vinjn)
+.save v(outp) v(outn) v(sp) v(sn) v(gp) v(gn) v(cmc) v(vbp) v(VDDO) v(xdut.tail) i(vinjp) i(vinjn) v(ch) v(chb)
 
 .control
-run
-echo "settling the operating point in a transient"
-let vocm = (v(outp) + v(outn))/2
-meas tran cmcend avg v(cmc) from=1.1875u to=1.25u
-meas tran vbpend find v(vbp) at=1.25u
-meas tran vtail find v(xdut.tail) at=1.24u
-meas tran vsup find v(VDDO) at=1.24u
-meas tran ocm avg vocm from=1.1875u to=1.25u
-let tail_vds_v = vsup - vtail
+
+* run both chopper states and keep the worse figures
+let pm_diff_deg = 1000
+let pm_cm_deg = 1000
+let ugf_mhz = 1e6
+let cm_ugf_mhz = 1e6
+let dc_loop_gain_db = 1000
+let tail_vds_v = 10
+let vddv = 0
+let st = 0
+while st < 2
+  if st = 1
+    alter vch dc = $&vddv
+    alter vchb dc = 0
+    alter vshift dc = 0
+    alter vhold dc = 0
+    alter rhold = 1e12
+    alter @icmp[acmag] = 0
+    alter @icmn[acmag] = 0
+    alter @vinjp[acmag] = 0.5
+    alter @vinjn[acmag] = 0.5
+  end
+  tran 1n 1.25u
+  echo "chopper state $&st: settling the operating point in a transient"
+  let vocm = (v(outp) + v(outn))/2
+  meas tran cmcend avg v(cmc) from=1.1875u to=1.25u
+  meas tran vtail find v(xdut.tail) at=1.24u
+  meas tran vsup find v(VDDO) at=1.24u
+  meas tran ocm avg vocm from=1.1875u to=1.25u
+  let tvds = vsup - vtail
+  let vddv = vsup
+  if tvds < tail_vds_v
+    let tail_vds_v = tvds
+  end
+  echo "chopper state $&st: tail $&tvds V"
+  let shift = cmcend - ocm
+  alter vshift dc = $&shift
+  op
+  let cmcop = v(cmc)
+  echo "chopper state $&st: ch $&v(ch) V, chb $&v(chb) V"
+  alter vhold dc = $&cmcop
+
+  echo "differential loop, voltage and current injection"
+  ac dec 40 1e4 3e9
+  let tv = -(v(sp) - v(sn))/(v(gp) - v(gn))
+  set plotv = $curplot
+  alter @vinjp[acmag] = 0
+  alter @vinjn[acmag] = 0
+  alter @iinjp[acmag] = 0.5
+  alter @iinjn[acmag] = 0.5
+  alter @iinjn[acphase] = 180
+  ac dec 40 1e4 3e9
+  let iy = i(vinjp) - i(vinjn)
+  let ti = iy/(1 - iy)
+  let tl = ({$plotv}.tv*ti - 1)/({$plotv}.tv + ti + 2)
+  let mag = db(tl)
+  let ph = 180/pi*cph(tl)
+  if st = 0
+    set wr_singlescale
+    set wr_vecnames
+    wrdata loop_gain.txt mag ph
+  end
+  meas ac ugf when mag=0
+  meas ac phu find ph at=$&ugf
+  meas ac dcgain find mag at=1e4
+  let pmd = 180 + phu
+  echo "chopper state $&st: pm $&pmd deg, ugf $&ugf Hz, dc loop gain $&dcgain dB"
+  if pmd < pm_diff_deg
+    let pm_diff_deg = pmd
+  end
+  if ugf/1e6 < ugf_mhz
+    let ugf_mhz = ugf/1e6
+  end
+  if dcgain < dc_loop_gain_db
+    let dc_loop_gain_db = dcgain
+  end
+
+  echo "common-mode loop, closed and with cmc held"
+  alter @iinjp[acmag] = 0
+  alter @iinjn[acmag] = 0
+  alter @icmp[acmag] = 0.5
+  alter @icmn[acmag] = 0.5
+  ac dec 40 1e4 3e9
+  let zcl = (v(outp) + v(outn))/2
+  set plotc = $curplot
+  alter rhold = 1e-3
+  ac dec 40 1e4 3e9
+  let zol = (v(outp) + v(outn))/2
+  let tc = zol/{$plotc}.zcl - 1
+  let magc = db(tc)
+  let phc = 180/pi*cph(tc)
+  meas ac ugfc when magc=0
+  meas ac phuc find phc at=$&ugfc
+  let pmc = 180 + phuc
+  echo "chopper state $&st: cm pm $&pmc deg, cm ugf $&ugfc Hz"
+  if pmc < pm_cm_deg
+    let pm_cm_deg = pmc
+  end
+  if ugfc/1e6 < cm_ugf_mhz
+    let cm_ugf_mhz = ugfc/1e6
+  end
+  let st = st + 1
+end
 echo "tail_vds_v = $&tail_vds_v"
-let shift = cmcend - ocm
-alter vshift dc = $&shift
-set ocms = "$&ocm"
-op
-let cmcop = v(cmc)
-let ocmop = (v(outp) + v(outn))/2
-echo "output common mode $&ocmop, settled $ocms"
-alter vhold dc = $&cmcop
-
-echo "differential loop, voltage injection"
-ac dec 40 1e4 3e9
-let tv = -(v(sp) - v(sn))/(v(gp) - v(gn))
-let tvm = db(tv)
-meas ac tv0 find tvm at=1e5
-set plotv = $curplot
-
-echo "differential loop, current injection"
-alter @vinjp[acmag] = 0
-alter @vinjn[acmag] = 0
-alter @iinjp[acmag] = 0.5
-alter @iinjn[acmag] = 0.5
-alter @iinjn[acphase] = 180
-ac dec 40 1e4 3e9
-let iy = i(vinjp) - i(vinjn)
-let ti = iy/(1 - iy)
-let tl = ({$plotv}.tv*ti - 1)/({$plotv}.tv + ti + 2)
-let mag = db(tl)
-let ph = 180/pi*cph(tl)
-set wr_singlescale
-set wr_vecnames
-wrdata loop_gain.txt mag ph
-meas ac ugf when mag=0
-meas ac phu find ph at=$&ugf
-let ugf_mhz = ugf/1e6
-let pm_diff_deg = 180 + phu
-meas ac dcgain find mag at=1e4
-echo "dc_loop_gain_db = $&dcgain"
+echo "dc_loop_gain_db = $&dc_loop_gain_db"
 echo "ugf_mhz = $&ugf_mhz"
 echo "pm_diff_deg = $&pm_diff_deg"
-
-echo "common-mode loop, closed and with cmc held"
-alter @iinjp[acmag] = 0
-alter @iinjn[acmag] = 0
-alter @icmp[acmag] = 0.5
-alter @icmn[acmag] = 0.5
-ac dec 40 1e4 3e9
-let zcl = (v(outp) + v(outn))/2
-set plotc = $curplot
-alter rhold = 1e-3
-ac dec 40 1e4 3e9
-let zol = (v(outp) + v(outn))/2
-let tc = zol/{$plotc}.zcl - 1
-let magc = db(tc)
-meas ac tc0 find magc at=1e5
-let phc = 180/pi*cph(tc)
-meas ac ugfc when magc=0
-meas ac phuc find phc at=$&ugfc
-let pm_cm_deg = 180 + phuc
-let ugfc_mhz = ugfc/1e6
-
-echo "cm_ugf_mhz = $&ugfc_mhz"
+echo "cm_ugf_mhz = $&cm_ugf_mhz"
 echo "pm_cm_deg = $&pm_cm_deg"
 .endc
 .end

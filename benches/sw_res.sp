@@ -47,7 +47,19 @@ xcs1b cip3 cop3 cap_cmim w=9.08u l=9.08u
 xcs1c cin3 con3 cap_cmim w=9.08u l=9.08u
 xcs1d cin3 con3 cap_cmim w=9.08u l=9.08u
 
-.save v(cip4) v(cin4) v(VREFP) v(VREFN) v(lev) v(cip) v(outn1) v(aip) v(cip3) v(inp3) v(src)
+* ota1 chopper switches at the levels where they sit: MXI1 at vcmi, MXN1 at the
+* folding node, MXP1 at the drain of the CMFB source; 1 uA into the other side
+vlci lci 0 0.2
+vlcn lcn 0 0.2
+vlcp lcp 0 {vdd-0.2}
+ici VSS ci 1u
+icn VSS cn 1u
+icp VSS cp 1u
+xmxi1 ci on lci VSS sg13_lv_nmos w=4u l=0.13u ng=1
+xmxn1 cn on lcn VSS sg13_lv_nmos w=16u l=0.13u ng=4
+xmxp1 cp off lcp VDD sg13_lv_pmos w=16u l=0.13u ng=4
+
+.save v(ci) v(cn) v(cp) v(lci) v(lcn) v(lcp) v(cip4) v(cin4) v(VREFP) v(VREFN) v(lev) v(cip) v(outn1) v(aip) v(cip3) v(inp3) v(src)
 
 .control
 set num_threads=1
@@ -70,6 +82,12 @@ echo "r_rst_max_kohm = $&r_rst_max_kohm"
 echo "r_s2a_max_kohm = $&r_s2a_max_kohm"
 echo "r_dacp_kohm = $&r_dacp_kohm"
 echo "r_dacn_kohm = $&r_dacn_kohm"
+let r_chop_in_kohm = (v(ci)[0] - v(lci)[0]) / 1e-6 / 1e3
+let r_chop_n_kohm = (v(cn)[0] - v(lcn)[0]) / 1e-6 / 1e3
+let r_chop_p_kohm = (v(cp)[0] - v(lcp)[0]) / 1e-6 / 1e3
+echo "r_chop_in_kohm = $&r_chop_in_kohm"
+echo "r_chop_n_kohm = $&r_chop_n_kohm"
+echo "r_chop_p_kohm = $&r_chop_p_kohm"
 
 * time 63 percent of a 20 mV step at seven levels
 echo "sw_res: level sweep done"

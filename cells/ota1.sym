@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -100 -20 100 320 {}
+B 4 -100 -20 100 340 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=VDD dir=inout}
 L 4 -120 0 -100 0 {}
 T {VDD} -95 -6 0 0 0.2 0.2 {}
@@ -56,5 +56,11 @@ T {p2b} -95 274 0 0 0.2 0.2 {}
 B 5 117.5 297.5 122.5 302.5 {name=cmc dir=inout}
 L 4 100 300 120 300 {}
 T {cmc} 95 294 0 1 0.2 0.2 {}
+B 5 -122.5 297.5 -117.5 302.5 {name=ch dir=in}
+L 4 -120 300 -100 300 {}
+T {ch} -95 294 0 0 0.2 0.2 {}
+B 5 -122.5 317.5 -117.5 322.5 {name=chb dir=in}
+L 4 -120 320 -100 320 {}
+T {chb} -95 314 0 0 0.2 0.2 {}
 T {@symname} 0 -40 0 0 0.25 0.25 {hcenter=true}
-T {@name} 0 325 0 0 0.2 0.2 {hcenter=true}
+T {@name} 0 345 0 0 0.2 0.2 {hcenter=true}

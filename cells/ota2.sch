@@ -27,10 +27,10 @@ C {sg13g2_pr/sg13_lv_pmos.sym} -100 -60 0 0 {name=M1 l=0.4u w=8u ng=2 m=1 model=
 T {M1: input pair, 40 uA, gm 0.46 mS at ss_cold} -100 -10 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -60 0 1 {name=M2 l=0.4u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {M2: input pair, 40 uA, gm 0.46 mS at ss_cold} 100 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 440 190 0 1 {name=MSP l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MSP: sink, 80 uA, long for output resistance} 320 210 0 1 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -440 190 0 0 {name=MSN l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MSN: sink, 80 uA, long for output resistance} -320 210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 190 0 1 {name=MSP l=1u w=64u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MSP: sink, 4 Iref at the vbn density of OTA1} 320 210 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -440 190 0 0 {name=MSN l=1u w=64u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {MSN: sink, 4 Iref at the vbn density of OTA1} -320 210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 200 0 0 {name=MFP l=0.5u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {MFP: level shift, cancels booster Vgs over corners} 635 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -560 200 0 1 {name=MFN l=0.5u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -55,10 +55,10 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 440 -260 0 1 {name=MUP l=0.5u w=12u ng=3 m=1 mode
 T {MUP: CMFB-controlled source, 40 uA} 530 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -440 -260 0 0 {name=MUN l=0.5u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {MUN: CMFB-controlled source, 40 uA} -530 -270 0 1 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 440 -140 0 1 {name=MKP l=0.4u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MKP: PMOS cascode, low Vdsat for swing} 530 -150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -440 -140 0 0 {name=MKN l=0.4u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MKN: PMOS cascode, low Vdsat for swing} -530 -150 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 -140 0 1 {name=MKP l=0.3u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MKP: PMOS cascode, OTA1 MKP density, so vbpc fits} 530 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -440 -140 0 0 {name=MKN l=0.3u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MKN: PMOS cascode, OTA1 MKN density, so vbpc fits} -530 -150 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 620 0 0 {name=MNSA1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MNSA1P: CMFB switch, sense on PHI1, refresh on PHI2} 940 780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1140 620 2 0 {name=MPSA1P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -10,13 +10,13 @@ LAYOUT_GDS := $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUT_CELLS)))
 layout: $(LAYOUT_GDS)
 
 # one script a cell, run from the project root
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1
 	@test -s $@ || { tail -40 build/layout/$*.log; exit 1; }
 
 # Cells with rppd: Magic leaves EXTBlock off the resistors, so add it after the script
-build/layout/sw1.gds build/layout/bias.gds: build/layout/%.gds: layout/%.tcl layout/rppd_marks.py
+build/layout/sw1.gds build/layout/bias.gds: build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/rppd_marks.py
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1
 	@test -s $@ || { tail -40 build/layout/$*.log; exit 1; }
