@@ -100,7 +100,8 @@ def cell_values(corner, cell):
     """Deck markers of one OTA: its name and the chopper's ports held straight (ch = 0)"""
     with open(corner.netlist) as handle:
         text = handle.read()
-    return {"CELL": cell, "CHOP": "0 VDD" if netlist.chopped(text, cell) else ""}
+    return {"CELL": cell, "CHOP": "0 VDD" if netlist.chopped(text, cell) else "",
+            "CMREF": netlist.cmfb_reference(text, cell)}
 
 
 def ota_transfer(corner, cell):
@@ -218,7 +219,8 @@ def gate_capacitance(corner):
                 wanted[f"@n.xdut.{path}.n{model}[{name}]"] = (path, name)
     prints = "\n".join(f"print {key}" for key in wanted)
     ports = " ".join(integrator_ports(netlist.header(text, "integ1")))
-    folder = run_deck(corner, "gate_cap", "gate_cap.sp", {"PORTS": ports, "PRINTS": prints})
+    markers = {"PORTS": ports, "PRINTS": prints, "CMREF": netlist.cmfb_reference(text, "integ1")}
+    folder = run_deck(corner, "gate_cap", "gate_cap.sp", markers)
 
     # Read the values back from the log
     with open(os.path.join(folder, "ngspice.log")) as log:

@@ -205,6 +205,30 @@ def instances(lines, cell):
     return found
 
 
+# The CMFB refresh level of OTA1 is its own node; OTA2's is the bias line vbp
+CMFB_REFERENCES = ("vbu", "vbp")
+
+
+def cmfb_reference(text, cell, instance="xdut", inner="ota1"):
+    """Node that a deck's held CMFB must follow for the DUT instance of cell
+
+    The DUT is either the OTA itself or integ1 around it; a flat extraction of
+    integ1 names OTA1's nets with the instance's prefix (xota_vbu).
+    """
+    nets = {word.lower() for line in subckt(text, cell) for word in line.split()[1:] if "=" not in word}
+    if "vbu" in nets:
+        return f"{instance}.vbu"
+    flat = sorted(net for net in nets if re.fullmatch(r".+_vbu", net))
+    if len(flat) == 1:
+        return f"{instance}.{flat[0]}"
+    if len(flat) > 1:
+        raise NetlistError(f"{cell} has several nets that could be OTA1's vbu: {', '.join(flat)}")
+    placed = instances(subckt(text, cell), inner)
+    if len(placed) == 1 and "vbu" in {word.lower() for line in subckt(text, inner) for word in line.split()[1:]}:
+        return f"{instance}.{placed[0].lower()}.vbu"
+    return "vbp"
+
+
 def chopper_nets(text, cell="integ1", ota="ota1"):
     """Lines that hold the gate-side nets of OTA1's input chopper, their path and names
 

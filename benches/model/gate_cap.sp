@@ -9,7 +9,7 @@ vrefn vrefn 0 {vcm-vref/2}
 * The reset ties the summing nodes to vcmi and shorts the outputs. The CMFB node is
 * held where its switched capacitors settle, as in the OTA benches
 xdut @PORTS@ integ1
-bcm xdut.cmc 0 v = (v(x1p) + v(x1n))/2 - v(vcmo) + v(vbp)
+bcm xdut.cmc 0 v = (v(x1p) + v(x1n))/2 - v(vcmo) + v(@CMREF@)
 
 .control
 set num_threads=1

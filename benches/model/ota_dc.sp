@@ -16,7 +16,7 @@ xdut VDD 0 inp inn outp outn vbp vbpc vbnc vbn vcmo p1 p1b p2 p2b cmc @CHOP@ @CE
 
 * Drive cmc where the CMFB capacitors settle: charged to vcmo - vbp in PHI2, they sit
 * between the output common mode and cmc in PHI1
-bcm cmc 0 v = (v(outp) + v(outn))/2 - v(vcmo) + v(vbp)
+bcm cmc 0 v = (v(outp) + v(outn))/2 - v(vcmo) + v(@CMREF@)
 
 .control
 set num_threads=1

@@ -11,7 +11,7 @@ vp2b p2b 0 0
 * Sampling capacitors from plates driven through the DAC switch, integrating
 * capacitors, summing-node and output parasitics, all as read from the netlist
 xdut VDD 0 sump sumn outp outn vbp vbpc vbnc vbn vcmo p1 p1b p2 p2b cmc @CHOP@ @CELL@
-bcm cmc 0 v = (v(outp) + v(outn))/2 - v(vcmo) + v(vbp)
+bcm cmc 0 v = (v(outp) + v(outn))/2 - v(vcmo) + v(@CMREF@)
 csp platep sumn {cs}
 csn platen sump {cs}
 cip sumn outp {ci}
