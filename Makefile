@@ -39,10 +39,16 @@ test: all pytest signoff
 pytest:
 	$(PYTHON) -m pytest -v tests
 
+# Run the configurations at once, each into its own log, and print the logs in turn
 signoff: all
-	@status=0; for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	@mkdir -p build
+	@pids=""; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config (log build/$$(basename $$config .toml).signoff.log)"; \
+	  signoff run $$config >build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; cat build/$$(basename $$config .toml).signoff.log; \
 	done; exit $$status
 
 # long records outside CI, one bench at typical each

@@ -15,7 +15,8 @@ xb VDD cclk v rsi cali valid ready code0 code1 code2 code3 code4 code5 code6 cod
 .save v(VDD) v(cclk) v(v) v(rsi) v(cali) v(valid) v(ready) v(xb.xdut.x2p) v(xb.xdut.x2n)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8)
 + v(code9) v(code10) v(code11)
-.tran 1n 15u
+* Stop 0.3 us after the third code's valid pulse (12.31 us at every corner)
+.tran 1n 12.6u
 
 .control
 run

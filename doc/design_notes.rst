@@ -293,3 +293,68 @@ error message read vector elements that ngspice cannot expand. ``tfd`` is now li
 bench exit on the stuck transfer before any row got a value; the bench now leaves DNL
 and INL without a value in that case and reports the rest, so ``int1_swing`` reads
 0.665 V against 0.3 V.
+
+Reset residue at ss_cold
+------------------------
+
+At ss_cold the integrators kept 1 to 1.5 mV at each reset release. ``int_reset`` (three
+releases: from zero, after driving x1 to +0.24 V and x2 to +0.2 V, and after the
+opposite state) read x1 at -0.90, -1.28 and -1.44 mV and x2 at -0.65, -1.08 and
+-1.43 mV at the end of the last reset PHI2, on the extracted integrator. During the reset
+the DAC still moved Cs1 and Cs2b to a reference in every PHI2, as the forced decision set
+it, and each transfer threw x1 about 15 mV against the output shorts. The shorts are
+transmission gates at vcmo, 7.4 kOhm at ss_cold, and the kick had not decayed by the end
+of PHI2, where the reset is released. The phase generator now holds both DAC gates off
+while rsi is high (a third input on each DAC NAND, MNCDPB/MPCDPB and MNCDNB/MPCDNB), so
+no charge reaches a summing node in reset. The same bench then gave at most 0.033 mV on
+x1 and 0.0004 mV on x2 at ss_cold, with 0.017 mV between the three releases, and the
+fast-mode code at -0.3 V at ss_cold moved from -1034 to -1014, the model's code.
+``phases_chk`` now expects both DAC gates low in its reset cycles.
+
+Headroom of the chopped OTA1
+----------------------------
+
+The first replica levels for the cascode gates were bare gate-source differences, and
+they rose 1.68 times from ss_cold to ff, 1.08 V, 85 C, which left MKP 67 mV into the
+triode region there. A resistor string now gives a tenth of the supply plus a part that
+follows Iref R, and the replica stacks sit on it. The old booster, referenced to its own
+fold node, let the NMOS cascode sources rise to 0.33 V hot (32 dB). The booster is now a
+PMOS follower into an NMOS pair that compares the cascode source with vbnc, a replica
+level. Two smaller slips cost runs: the sinks ran 22% high while their fingers were
+8 um against 4 um in the reference diode, and the CMFB refresh, still referenced to vbp,
+left the outputs off vcmo once MUP's current density changed. The refresh level is now
+OTA1's own node vbu, one finger of MUP biased like it.
+
+The 50 mV margin over Vdsat is met at every corner and crossing except ff, 1.08 V, 85 C,
+where the worst stack keeps 9 mV (19 mV with the wcs passives). PSP's vdss does not fall
+below about 4.3 thermal voltages, 0.132 V at 85 C, so two devices and a switch cannot
+each keep 50 mV in the 0.39 V that the swing edge leaves. The gain there is 56.2 and
+57.4 dB, so the margins were balanced instead.
+
+Operating points of the block benches
+-------------------------------------
+
+``int1_settle``, ``int2_cm`` and ``phases_chk`` now power up from zero. Two of them then
+failed for reasons of their own. ``int1_settle`` took its half-supply threshold from the
+first sample, which is 0 V after the ramp, and vcmo (a 0.5 us time constant) had not
+settled within the old 16-cycle reset. ``int2_cm`` read 51 and 65 mV against 50 mV for the
+same reason. Both benches now hold the reset for 40 cycles, as long as the controller's
+start-up wait, and take the threshold from the largest supply sample.
+
+Chopper measures in phases_chk
+------------------------------
+
+Under the planted chopper fault the chopper-edge measures found nothing, and signoff
+voided every row of ``phases_chk``. The measures now have their own names, are listed
+in ``may_fail``, and a missing edge counts as an error. ngspice cannot echo vector
+elements, so the figures are copied to scalars first.
+
+Operating point of the noise deck
+---------------------------------
+
+The noise deck held the summing nodes at vcmi through 1e12 Ohm, and the junction and gate
+leakage of the new input chopper lifted them to 0.69 V at the operating point. A smaller
+resistor would shunt them below 100 Hz, where the second stage's flicker matters, so an
+inductor now holds them at DC alone. The deck's held CMFB also followed vbp, which put
+OTA1's outputs 110 mV off vcmo after the refresh level moved to vbu; the model decks now
+take the DUT's own refresh level from the netlist.
