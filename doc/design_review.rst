@@ -164,6 +164,78 @@ others are make targets, and their results are recorded in the last section.
        redrawn yet.
      - Sorted netlist diff of ``sw1``
 
+Chopped first integrator
+------------------------
+
+The noise estimate of the built circuit showed that the plan had counted only OTA1's
+thermal noise, so the plan was revised: OTA1 is chopped, its headroom is budgeted through
+replica-biased cascodes instead of its current, and the reset must clear both integrators
+at every corner. The revision was read against the requirements in the same way, and a
+whole-circuit run at ss_cold added the last case. No limit of the specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - Noise at 85 C was 125 uV at tt and 137 uV at ff_hot against 100 uV. OTA1's current
+       sources have a flicker corner near 1 MHz, and the decimator passes everything below
+       about fclk/N with unit weight. Four times the area took off a quarter.
+     - serious
+     - OTA1 is chopped at bit 1 of the cycle count (fclk/4): an NMOS input chopper before
+       the pair's gates, and output choppers at the fold nodes and at the CMFB sources.
+     - ``noise`` at every corner, 85 C, with each term printed: @NOISE@
+   * - 14
+     - An output chopper in series with x1 sits at mid-rail, where a transmission gate at
+       ss, -20 C, 1.08 V needs 100 + 100 um for 500 Ohm, halves the loop crossover and
+       shares charge with x1 at each swap.
+     - serious
+     - The output chopper is inside OTA1 at its low-impedance nodes, NMOS at about 0.2 V
+       and PMOS at about 0.9 V. Nothing is in series with x1.
+     - ``sw_res`` prints the chopper switches' resistance at ss_cold with back bias
+       (0.35, 0.09 and 0.27 kOhm on the schematic); ``int1_settle`` toggles ch as the
+       controller does; ``ota1_dc`` and ``ota1_loop`` report the worse chopper state: @SETTLE@
+   * - 15
+     - A budget of +-30% on OTA1's current cannot hold: a beta multiplier follows
+       1/(mu R^2), and OTA1 drew 97 uA at ss_cold and 275 uA at ff_hot, which left
+       42.1 dB of gain at ff, 1.08 V, 85 C.
+     - serious
+     - Cascode gates and booster levels come from replica stacks at OTA1's own density on a
+       resistor string, the booster compares the cascode source with a replica level, and
+       the output stacks are sized for the current at ff, 85 C.
+     - ``make sweep-headroom`` (Vds - Vdsat of every stack at the corners and crossings)
+       and ``make sweep-crossings``: @HEADROOM@
+   * - 16
+     - The chopped noise estimate missed the swap noise (Cg carries its sampled voltage to
+       the other summing node at every swap) and OTA2's flicker, which takes the weight
+       2/(k1 (N - 1)) at DC.
+     - minor
+     - Both terms are in the estimate, Cg is read from the netlist, and ch is bit 1 of the
+       count, which halves the swap noise against bit 0.
+     - pytest cases for the chopped spectrum, the swap term and the second-stage weight;
+       the ``noise`` bench prints both bits: @SWAP@
+   * - 17
+     - The ideal x1 peak of 0.244 V assumed k1 = 1/8; the drawn array gives k1 = 0.1346
+       and 0.263 V.
+     - minor
+     - The model carries the drawn k1, OTA1's offset entering as c[n] e, the swap charge
+       2 e Cg and the square wave on x1.
+     - ``int1_swing`` (model): @SWING@
+   * - 18
+     - At ss, -20 C, 1.08 V the reset left x1 and x2 at millivolts at each release, so the
+       fast-mode codes there differed from the model's (1006 and -1034 against +-1014).
+     - serious
+     - The DAC is held off while the integrators are in reset, so no charge reaches a
+       summing node while the mid-rail output shorts, 7.4 kOhm at ss_cold, clear the
+       integrators (design notes, "Reset residue at ss_cold").
+     - ``int_reset`` at every corner (project rows at 0.5 mV and 0.1 mV); fast-mode codes
+       of the transistors and the model side by side in the datasheet: @RESET@
+
 The loop as built was also traced against the difference equations (signs, delays, and
 which x1 the second integrator samples), and the decoder D = y2 + 1.4 y1 and the ideal
 loop figures of the plan were recomputed. A zero input stays at code 0 whichever way the
