@@ -296,8 +296,8 @@ proc jog {x1 y1 xr x2 y2} {
 # Row placement: sw1, array, ota1, bottoms on y = 0
 set sw_width 170.0
 set sw_height 81.0
-set ota_half 36.0
-set ota_vdd 43.0
+set ota_half 38.0
+set ota_vdd 65.0
 set caps_x [expr {$sw_width + 14.0 - [lindex $caps_bbox 0]}]
 set caps_y [expr {-[lindex $caps_bbox 1]}]
 set caps_right [expr {$caps_x + [lindex $caps_bbox 2]}]
@@ -322,24 +322,21 @@ foreach {net ysw} $left_nets {
     incr column
 }
 
-# Array to the OTA inputs and outputs
+# Array to the OTA inputs on its left edge
 set ota_left [expr {$ota_x - $ota_half}]
-set right_nets {sump 21.2 x1n 24.5 x1p 12.0 sumn 14.8}
-set column 0
-foreach {net yota} $right_nets {
-    set xr [expr {$caps_right + 1.75 + 1.5 * $column}]
+set right_risers [dict create sump 1.75 x1n 3.25 x1p 4.75 sumn 6.25]
+foreach {net yota} {sump 20.8 sumn 19.0} {
+    set xr [expr {$caps_right + [dict get $right_risers $net]}]
     jog $caps_right [pin_y $net] $xr $ota_left $yota
-    dict set right_risers $net $xr
-    incr column
 }
 
-# Outputs to the right edge below the OTA
-foreach {net y} {x1p -2.0 x1n -3.5} {
-    set xr [dict get $right_risers $net]
-    rect m4 [expr {$xr - 0.3}] [expr {$y - 0.3}] [expr {$xr + 0.3}] [expr {[pin_y $net] + 0.3}]
-    rect m4 [expr {$xr - 0.3}] [expr {$y - 0.3}] [expr {$right - 1.0}] [expr {$y + 0.3}]
-    via3_at [expr {$right - 1.3}] $y
-    rect m3 [expr {$right - 1.6}] [expr {$y - 0.3}] $right [expr {$y + 0.3}]
+# Outputs under the OTA to the right edge; the OTA's output pins are on its bottom edge
+foreach {net y xota} {x1p -2.0 -9.0 x1n -3.5 9.0} {
+    set xr [expr {$caps_right + [dict get $right_risers $net]}]
+    jog $caps_right [pin_y $net] $xr $right $y
+    set xota [expr {$ota_x + $xota}]
+    rect m4 [expr {$xota - 0.15}] [expr {$y - 0.3}] [expr {$xota + 0.15}] 0.5
+    via3_at $xota $y
     label_port $net m3 [expr {$right - 0.5}] [expr {$y - 0.3}] $right [expr {$y + 0.3}]
 }
 
@@ -375,15 +372,15 @@ foreach {net x} $sw_top {
     rect m3 [expr {$x - 0.3}] [expr {$sw_height - 0.5}] [expr {$x + 0.3}] $top
     label_port $net m3 [expr {$x - 0.3}] [expr {$top - 0.5}] [expr {$x + 0.3}] $top
 }
-set ota_top 45.6
-foreach {net x} {vbnc -14.5 vcmo -9.5 vbpc -7.0 vbp -4.5 vbn 0.0} {
+set ota_top 67.0
+foreach {net x} {vbnc -17.44 vcmo -30.0 vbpc -4.4 vbp 4.4 vbn 0.0 ch -7.0 chb 7.0} {
     set x [expr {$ota_x + $x}]
     rect m3 [expr {$x - 0.25}] [expr {$ota_top - 0.5}] [expr {$x + 0.25}] $top
     label_port $net m3 [expr {$x - 0.25}] [expr {$top - 0.5}] [expr {$x + 0.25}] $top
 }
 
 # Shared phases from the switches over the array to the OTA
-foreach {net y xota} {p1 106.5 4.5 p1b 107.5 7.0 p2 108.5 9.5 p2b 109.5 12.0} {
+foreach {net y xota} {p1 106.5 -24.0 p1b 107.5 -35.8 p2 108.5 -23.2 p2b 109.5 -35.0} {
     set xsw [dict get $sw_top $net]
     set xota [expr {$ota_x + $xota}]
     rect m4 [expr {$xsw - 0.3}] [expr {$y - 0.25}] [expr {$xota + 0.3}] [expr {$y + 0.25}]
