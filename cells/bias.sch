@@ -26,10 +26,9 @@ sources reference at
 Iref} 340 -345 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 -160 0 0 {name=MN2 l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MN2: K = 4 against MN1} 340 -185 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 240 -20 0 0 {name=R1 w=0.5e-6 l=15.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {R1: 15.5 um sets Iref
-10.4 uA at tt, 6.9 uA at
-ss_cold for settling} 390 -45 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 240 -20 0 0 {name=R1 w=0.5e-6 l=13u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {R1: 13 um sets Iref
+for settling at ss_cold} 390 -45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 -160 0 0 {name=MS1 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MS1: pulls vbp down
 while the core is off} 740 -185 0 0 0.2 0.2 {}
@@ -134,7 +133,7 @@ Iref} 1400 495 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 660 0 0 {name=MN6 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MN6: MN2 replica at a
 quarter width} 1400 635 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1300 800 0 0 {name=RD w=0.5e-6 l=109u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1300 800 0 0 {name=RD w=0.5e-6 l=91u model=rppd body=VSS spiceprefix=X b=0 m=1}
 T {RD: 7.0 x R1 at a
 quarter of Iref} 1450 775 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 660 0 0 {name=MN7 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -351,16 +351,16 @@ vwire metal2 [rx 30] [head 62.5 -1] [expr {$y - 0.15}] 0.3
 stack [rx 30] $y 2 4
 riser vcmo [rx 30] $y
 
-# R4 5 x 63 um, RD 2 x 54.5 um, R1 15.5 um
+# R4 5 x 63 um, RD 2 x 45.5 um, R1 13 um
 chain {32 33 34 35 36} 63 -1 m2
 rail 63 32 -1
 headriser tail 63 36 1
-chain {37 38} 54.5 1 m2
-rail 54.5 37 1
-headriser dsrc 54.5 38 1
-chain {39} 15.5 1 m2
-rail 15.5 39 1
-headriser degen 15.5 39 -1
+chain {37 38} 45.5 1 m2
+rail 45.5 37 1
+headriser dsrc 45.5 38 1
+chain {39} 13 1 m2
+rail 13 39 1
+headriser degen 13 39 -1
 
 # String RA, RM, RB in three tiers of about 16.5 um segments. RA (4 x 16.5),
 # RB (3 x 17) and two of RM's segments share the middle tier, RM (26 x 16.54)
