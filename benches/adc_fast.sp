@@ -10,8 +10,9 @@ Whole converter, fast mode, calibrated codes at 0, +0.3 and -0.3 V
 xb VDD cclk v rsi cali valid ready code0 code1 code2 code3 code4 code5 code6 code7 code8
 + code9 code10 code11 adc_bench level0=0 level1=0.3 level2=-0.3 fastlevel=1
 
-* Whole-circuit runs take reltol 3e-4: 1e-3 stalled at ff_hot, and 1e-4 doubles the CPU time
-.options method=gear reltol=3e-4
+* Run at reltol 1e-3: against 3e-4 it gave the same codes at every corner in 0.7 of the
+* CPU time. trap at 1e-3 stopped at ss_cold with a time step too small
+.options method=gear reltol=1e-3
 .save v(VDD) v(cclk) v(v) v(rsi) v(cali) v(valid) v(ready) v(xb.xdut.x2p) v(xb.xdut.x2n)
 + v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8)
 + v(code9) v(code10) v(code11)

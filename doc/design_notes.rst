@@ -358,3 +358,34 @@ resistor would shunt them below 100 Hz, where the second stage's flicker matters
 inductor now holds them at DC alone. The deck's held CMFB also followed vbp, which put
 OTA1's outputs 110 mV off vcmo after the refresh level moved to vbu; the model decks now
 take the DUT's own refresh level from the netlist.
+
+OTA2 summing-node common mode
+-----------------------------
+
+``int2_cm`` read 36 to 39 mV before the benches powered up from zero. With the supply
+ramp and a 40-cycle reset it reads 64.0 mV at ff_hot, 55.7 mV at tt and 40.5 mV at
+ss_cold against the project row's 50 mV, and the unchopped circuit in the same bench gave
+54.8 mV at tt. The summing-node common mode of OTA2 starts 25 mV above vcmi at the reset
+release and settles over about 40 cycles to 43 mV below it (ff_hot, sampled at the end of
+each PHI2), so the earlier run had stopped before it settled. Three attempts were
+simulated at ff_hot, each a single run of the bench:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20
+
+   * - Attempt
+     - sum2_cm
+   * - reltol 1e-4 in place of 3e-4, to rule out a numerical drift
+     - 64.5 mV
+   * - half-size dummy NMOS on sump and sumn, gated by p2b, against the charge of the
+       p2 switches (a netlist copy of sw2)
+     - 68.7 mV
+   * - OTA2's CMFB refreshed from a local level vbu, one MUP finger biased from vbn, as in
+       OTA1 (a netlist copy of ota2)
+     - 64.6 mV
+
+None moved the settled level, so its cause is not the switch charge, the CMFB reference
+or the time step, and it was not found. The offset is downwards, which leaves OTA2's PMOS
+pair more headroom, and the fast-mode codes at every corner are unaffected. The row
+stays in ``signoff/pending`` with its best figure.

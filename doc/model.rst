@@ -49,6 +49,24 @@ T is PHI2 less its gap, edges and the delayed phase (28.05 ns at 16 MHz). tau co
 the tail of a small step and SR from the steepest part of the largest step (1.05 V on
 the sampling plates) in the settling bench.
 
+Chopping
+~~~~~~~~
+
+OTA1 is chopped by bit b of the controller's cycle count (b = 1, ch changes every two
+cycles). With c[n] = +1 when bit b of n + 4 is 0 (the four reset cycles come first),
+c[-1] = 0 for the reset, which holds the summing nodes at vcmi, and H = Ci1 + Cp1 + Cg,
+the swap at the start of PHI1 and the transfer in PHI2 are::
+
+    PHI1:  Ci1 x1m + H e1(x1m) = Ci1 x1 + H e1(x1) + H (c[n] - c[n-1]) Vos1 + q[n]
+           q[n] = -2 Cg (e1(x1) - c[n-1] Vos1) at a swap, 0 otherwise
+    PHI2:  Ci1 x1' + (H + Cs1) e1(x1') = Ci1 x1m + H e1(x1m) + Cs1 (u + w1 - v VREF + c[n] Vos1)
+
+Cg is the capacitance on the gate side of OTA1's input chopper, read from the netlist
+with the devices' operating-point capacitances. Cs2a samples x1m, so x1 carries a square
+wave of about 2 Vos1 at b = 1, which cancels in x2 over a conversion, and the x1 peak
+includes it. Without a chopper (c = 1, Cg = 0) the equations reduce to the unchopped
+ones above.
+
 Comparator, reset and noise
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -80,7 +98,8 @@ ota_dc        OTA1 and OTA2 DC transfer, open loop, with the output common mode 
 ota_step      tau and SR of each OTA with its capacitors, the DAC plates driven
               through 300 Ohm
 cmp_offset    comparator polarity and offset under a slow ramp at fclk
-ota_noise     summing-node noise spectrum in PHI2 (noise bench)
+ota_noise     summing-node noise spectrum in PHI2, OTA1 with ch held at 0 (noise bench)
+gate_cap      operating-point capacitances on OTA1's input-chopper gate nets
 bias_noise    integrated noise on vcmo against kT/C, proof that rppd makes noise
 ============  ======================================================================
 
@@ -96,14 +115,12 @@ the largest x1 of the sweep, and gives the fast-mode codes at 0 and +-0.3 V.
 Known gaps
 ----------
 
-- The reset residue (design notes, reset residue in fast mode) is not simulated, so a
-  and b are zero. With the 8 um summing-node reset switches the core bench gave
-  +-1014 codes at +-0.3 V at ss_cold, so the residue no longer moves a code.
-- At ss_cold the CI run's whole circuit gives fast-mode codes of 1006 and -1034 at
-  +0.3 and -0.3 V, where the model gives 1014 and -1014 (ff_hot and tt agree at 1014 and
-  -1014). Both codes lie one 32-cycle bin off, so the model misses an effect at ss_cold
-  that is large enough to move +-0.3 V across a transition. Its cause was not looked for. The agreement row is at tt only.
-- The settling of OTA1 in PHI1, when Cs2a samples x1, is not modelled.
+- The reset residue is not simulated, so a and b are zero. The DAC is held off in reset,
+  and ``int_reset`` gives at most @RESET@ at release at every corner, which moves no code.
+- The offset Vos1 is the nominal OTA's, which is a few microvolts, so the chopping terms
+  are small in the model bench. Mismatch enters only the whole-circuit samples.
+- The settling of OTA1 in PHI1, when Cs2a samples x1 and the chopper swaps, is not
+  modelled.
 - Charge injection of the switches and the junction capacitance of the switches on the
   summing nodes are not in the capacitor reading.
 - The CMFB is its DC steady state in the OTA benches, so its own dynamics and noise are

@@ -14,10 +14,10 @@ over -20 to 85 C, and is built from sg13_lv MOS devices and cap_cmim capacitors.
  vcm ------/  |       |   x1       |            |    x2      |     + SR latch
  VREFP/N -----+ 1-bit DAC          | VREFP/N --||-- Cs2b 60 fF          |
                                                                        |
- PHI1, PHI2 --[ phases ]-- switch phases, DAC gating by v              |
+ PHI1, PHI2 --[ phases ]-- switch phases, DAC gating by v and reset, ch/chb to OTA1
  rst_n, fast --[ controller: start-up wait, reset, forced first decision, CoI decimator,
-                calibration, scaling, over-range stop ]-- code[11:0], valid
- bias: beta multiplier with start-up, vcmo, vcmi replica, ready
+                calibration, sequential scaling, over-range stop, ch ]-- code[11:0], valid
+ bias: beta multiplier with start-up, replica cascode levels, vcmo, vcmi replica, ready
 ```
 
 ## Design
@@ -38,14 +38,28 @@ code = round((D - Dcal) 2048 / (N (N - 1) / 2)), where Dcal comes from a convers
 the reference midpoint on Cs1's input plates in place of the input. With bottom-plate
 sampling that stored code holds every offset behind the plate.
 
+OTA1 is chopped, because the flicker noise of its current sources would otherwise pass
+the decimator below about fclk/N with unit weight. An NMOS input chopper sits between the
+summing nodes and the gates of the input pair, and the output chopper sits inside OTA1 at
+its low-impedance nodes (NMOS switches between the fold nodes and the NMOS cascodes, PMOS
+switches between the CMFB current sources and the PMOS cascodes), so nothing is in series
+with x1 and Ci1 closes the loop outside both choppers. The chopper bit ch is bit 1 of the
+controller's cycle count (fclk/4). It changes at the falling edge of PHI2, is 0 while the
+controller waits, and starts every conversion at 0, so OTA1's offset and flicker cancel
+over each conversion and what is left is a constant that the calibration removes. The
+cascode gates and the booster level come from replica stacks in the bias cell at OTA1's
+own current density, so the stacks keep their headroom as the current moves over the
+corners. The DAC is held off while the integrators are in reset, so the output shorts
+clear both integrators at every corner.
+
 | Cell | View | Content |
 |---|---|---|
-| bias | xschem | Beta multiplier with start-up, Iref 10 uA, OTA bias levels, vcmo, vcmi replica, ready |
-| ota1 | xschem | Fully differential folded cascode, PMOS input, switched-capacitor CMFB |
-| ota2 | xschem | ota1's topology at half the current |
+| bias | xschem | Beta multiplier with start-up, replica stacks for the cascode and booster levels, vcmo, vcmi replica, ready |
+| ota1 | xschem | Chopped fully differential folded cascode, PMOS input, differential boosters, switched-capacitor CMFB |
+| ota2 | xschem | ota1's topology at half the current, not chopped |
 | sw1, sw2 | xschem | Sampling, calibration, DAC and reset switches of each integrator |
 | cmp | xschem | StrongARM comparator, NAND SR latch with a forcing set input |
-| phases | xschem | Early, delayed and gated switch phases, controller clock |
+| phases | xschem | Early, delayed and gated switch phases, chopper levels, controller clock |
 | integ1, integ2, incadc | SPICE | Integrators with their cap_cmim arrays, and the analog core |
 | incadc_ctrl | SystemVerilog | Controller, run inside ngspice through d_cosim on Icarus |
 
@@ -60,22 +74,24 @@ sampling that stored code holds every offset behind the plate.
 | rst_n | in | Asynchronous reset of the controller, released synchronously |
 | fast | in | 1 selects 32 integration cycles |
 | code[11:0] | out | Calibrated code, two's complement |
-| valid | out | One cycle wide after each calibrated conversion |
+| valid | out | One cycle wide, 13 cycles after the end of each calibrated conversion, while the scaling runs over the next conversion's first cycles |
 
 ## Layout
 
 The first integrator (integ1) and the bias generator are drawn in Magic from the kit's
 device generators by short scripts, `layout/ota1.tcl`, `layout/sw1.tcl`,
 `layout/integ1.tcl` and `layout/bias.tcl`, which place and wire every device by explicit
-coordinates. `make layout` builds them into `build/layout/`, and `layout/rppd_marks.py`
-adds the EXTBlock layer that Magic leaves off the rppd resistors. The switches sit at the left, the capacitor array in the middle and
-OTA1 at the right, so the input enters at the left edge and x1 leaves at the right.
+coordinates, with the drawing procedures they share in `layout/draw.tcl`. `make layout`
+builds them into `build/layout/`, and `layout/rppd_marks.py` adds the EXTBlock layer that
+Magic leaves off the rppd resistors. The switches sit at the left, the capacitor array in
+the middle and OTA1 at the right, so the input enters at the left edge and x1 leaves
+under OTA1.
 
 | Cell | Size | Content |
 |---|---|---|
-| integ1 | 462.2 x 114.3 um (52,834 um2 in signoff's figure) | sw1, the Cs1/Ci1 array and OTA1 |
-| ota1 | 72.0 x 45.6 um | Input pair interdigitated in finger pairs (D AA BB BB AA D) with a dummy at each end, every other pair mirrored about the cell's axis |
-| bias | 81.0 x 104.5 um (8,464.5 um2) | MN1/MN2 interdigitated with dummies (D MN2 MN2 MN1 MN2 MN2 D), MP1/MP2 as four units each (ABBAABBA), the vcmo divider R5/R6 interleaved segment by segment, the six cap_cmim over the resistors |
+| integ1 | 466.5 x 114.3 um (53,326 um2 in signoff's figure) | sw1, the Cs1/Ci1 array and OTA1 |
+| ota1 | 76.0 x 67.0 um (5,092 um2) | Halves mirrored about the cell's axis. Input pair common-centroid in one diffusion (D AA BB BB AA AA BB BB AA D). Each chopper is a 2 x 2 quad on the axis beside the devices it serves (the input chopper beside the pair, the NMOS one between the sinks, the PMOS one between the PMOS cascodes), with ch and chb on mirrored Metal4 lines. MUR drawn as one finger between MUP and MUN |
+| bias | 81.0 x 124.5 um (10,084 um2) | MN1/MN2 interdigitated with dummies (D MN2 MN2 MN1 MN2 MN2 D), MP1/MP2 as four units each (ABBAABBA) with MP10 split about their centre, the string RA/RM/RB in three tiers with a common centroid, the vcmo divider R5/R6 interleaved segment by segment, the six cap_cmim over the resistors |
 | sw1 | 170.0 x 81.0 um | Switch halves mirrored about the axis, the two 150 um rppd divider resistors along the bottom |
 | array | 36 units of 125 fF in a 6 x 6 common-centroid core inside a ring of 28 dummy units | Cs1 in the centre square on the diagonals, the Ci1 halves mirrored about the centre line, top plates on TopMetal1 fingers and bottom plates on Metal4 under them |
 
@@ -89,23 +105,33 @@ GDS by `layout/plot.py` (`make doc/integ1_layout.png`).
 
 `model/loop.py` is the behavioural model of the loop and the decimator, with finite OTA
 gain and clipping from each OTA's DC transfer, linear and slewing settling, comparator
-offset and polarity, and seeded kT/C and OTA noise (equations in `doc/model.rst`). Its
+offset and polarity, OTA1's chopping with its swap charge, and seeded kT/C and OTA noise
+(equations in `doc/model.rst`). Its
 parameters come from block benches that the command bench `model` runs at each corner
 through signoff's header and netlist, so the drawn cells are simulated extracted, and
 from the capacitors of that netlist. The bench sweeps normal mode over +-0.45 V in steps
 of 0.05 LSB and takes DNL and INL from code density (`measure/linearity.py`).
 
-The bench `noise` estimates the input-referred noise of a conversion at 85 C from the
-summing-node .noise spectra of both OTAs and the sampled kT/C of Cs1 and Cs2, weighted by
-the decimator (`measure/noise.py`), and checks that the bias cell's rppd resistors make
-noise in .noise. The bench `agree` runs the whole circuit in fast mode at tt and the
+The bench `noise` estimates the input-referred noise of a conversion at 85 C, because
+ngspice has no periodic noise analysis (`measure/noise.py`). OTA1's summing-node .noise
+spectrum, taken with the choppers held in one state, is modulated by the chopping
+sequence and weighted by the decimator. The swap term is the sampled voltage that the
+capacitance on the gate side of the input chopper (Cg, read from the netlist with the
+devices' operating-point capacitances) carries to the other summing node at each swap.
+OTA2's spectrum takes the weight 2/(k1 (N - 1)) at low frequency, and the sampled kT/C of
+Cs1 and Cs2 the decimator's white weight. The bench prints each term, the terms at the
+other chopping bit, and the unchopped OTA1 term, and checks that the bias cell's rppd
+resistors make noise in .noise. The bench `agree` runs the whole circuit in fast mode at tt and the
 model with that corner's block parameters, and compares their codes.
 
 `make ctrl-flow` takes the controller through the kit's stock OpenROAD flow
 (`$FLOW_HOME`, platform ihp-sg13g2, `flow/config.mk` and `flow/constraint.sdc`), timed at
 the slow and fast corners with a 5% derate, and the bench `ctrl_flow` reports its route
-violations and slacks. The routed controller is 6,068 cells on a 438 um square at 40%
-utilization, most of it the 12-bit scaling.
+violations and slacks. The 12-bit scaling is a restoring division by the constant
+denominator, a quotient bit a cycle over the next conversion's first 13 cycles, so the
+routed controller is 2,491 cells on a 308 um square at 40% utilization (6,068 cells and
+438 um with the earlier constant multipliers). The flow took 4:57 on two cores in one run
+outside CI.
 
 The datasheet is `doc/datasheet.md`.
 
