@@ -2,7 +2,7 @@
 
 PYTHON_EXE ?= /opt/eda/bin/python3
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT_CELLS := ota1 sw1 integ1 bias
+LAYOUT_CELLS := $(filter-out draw devices,$(basename $(notdir $(wildcard layout/*.tcl))))
 LAYOUT_GDS := $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUT_CELLS)))
 
 .PHONY: layout
@@ -10,7 +10,7 @@ LAYOUT_GDS := $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUT_CELLS)))
 layout: $(LAYOUT_GDS)
 
 # one script a cell, run from the project root
-build/layout/%.gds: layout/%.tcl layout/draw.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/devices.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1
 	@test -s $@ || { tail -40 build/layout/$*.log; exit 1; }
@@ -23,6 +23,7 @@ build/layout/sw1.gds build/layout/bias.gds: build/layout/%.gds: layout/%.tcl lay
 	$(PYTHON_EXE) layout/rppd_marks.py $@ >>build/layout/$*.log 2>&1
 
 build/layout/integ1.gds: build/layout/ota1.gds build/layout/sw1.gds
+build/layout/integ2.gds: build/layout/ota2.gds build/layout/sw2.gds
 
 # picture of the drawn integrator for the docs (committed, made by this rule)
 doc/integ1_layout.png: build/layout/integ1.gds layout/plot.py
