@@ -40,9 +40,9 @@ rinn inns INN 1k
 xbias VDD 0 vbp vbpc vbnc vbn vcmo vcmi ready bias
 xph VDD 0 PHI1 PHI2 v rsi cali frci p1 p1b p1d p1db p1i p1ib p1c p1cb
 + p2 p2b p2d p2db dp dpb dn dnb rs rsb frc cclk chi ch chb phases
-xi1 VDD 0 INP INN VREFP VREFN vcmi vcmo vbp vbpc vbnc vbn x1p x1n
+xi1 VDD 0 INP INN VREFP VREFN vcmi vcmo vcm vbp vbpc vbnc vbn x1p x1n
 + p1 p1b p1i p1ib p1c p1cb p2 p2b dp dpb dn dnb rs rsb ch chb integ1
-xi2 VDD 0 x1p x1n VREFP VREFN vcmi vcmo vbp vbpc vbnc vbn x2p x2n
+xi2 VDD 0 x1p x1n VREFP VREFN vcmi vcmo vcm vbp vbpc vbnc vbn x2p x2n
 + p1 p1b p1d p1db p2 p2b p2d p2db dp dpb dn dnb rs rsb integ2
 xcmp VDD 0 x2p x2n p1 frc vq vqb cmp
 

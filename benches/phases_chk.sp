@@ -69,11 +69,11 @@ xlnchb vcmi chb vcmi 0 sg13_lv_nmos w=48u l=0.13u
 xlpchb chp chb chp VDDP sg13_lv_pmos w=60u l=0.13u
 
 * load with both switch cells and their capacitors
-xs1 VDD 0 mid mid VREFP VREFN vcmi cip cin cop con vcmi vcmi mid mid
+xs1 VDD 0 mid mid VREFP VREFN vcmi vcm cip cin cop con vcmi vcmi mid mid
 + p1 p1b p1i p1ib p1c p1cb p2 p2b dp dpb dn dnb rs rsb sw1
 xcs1a cip cop cap_cmim w=12.9u l=12.9u
 xcs1b cin con cap_cmim w=12.9u l=12.9u
-xs2 VDD 0 mid mid VREFP VREFN vcmi aip ain aop aon bip bin bop bon vcmi vcmi mid mid
+xs2 VDD 0 mid mid VREFP VREFN vcmi mid vcm aip ain aop aon bip bin bop bon vcmi vcmi mid mid
 + p1 p1b p1d p1db p2 p2b p2d p2db dp dpb dn dnb rs rsb sw2
 xcs2a aip aop cap_cmim w=11.5u l=11.5u
 xcs2b ain aon cap_cmim w=11.5u l=11.5u
@@ -88,7 +88,7 @@ cl3 p2 0 10f
 cl4 p2b 0 10f
 ccclk cclk 0 5f
 
-.save v(xs1.vcm) v(mid) v(p1) v(p1d) v(p1i) v(p1ib) v(p1c) v(p2) v(p2d) v(dp) v(dpb) v(dn) v(rs) v(rsb) v(frc)
+.save v(vcm) v(mid) v(p1) v(p1d) v(p1i) v(p1ib) v(p1c) v(p2) v(p2d) v(dp) v(dpb) v(dn) v(rs) v(rsb) v(frc)
 + v(chi) v(ch) v(chb) i(vddp) v(nvdd) v(nf)
 
 .control
@@ -386,7 +386,7 @@ let k = 1
 while k < 9
   if calpat[k - 1] = 1
     let tsample = k * period + period / 2 - 2.5e-9
-    meas tran svcm find v(xs1.vcm) at=$&tsample
+    meas tran svcm find v(vcm) at=$&tsample
     meas tran smid find v(mid) at=$&tsample
     let err = abs(svcm - smid)
     if err > vcm_err

@@ -19,17 +19,17 @@ iout VSS outn1 1u
 ia VSS aip 1u
 
 * turn on the sw1 input and reset switches
-xs1 VDD VSS lev lev VREFP VREFN vcmi cip cin cop con sump sumn lev outn1
+xs1 VDD VSS lev lev VREFP VREFN vcmi vcm1 cip cin cop con sump sumn lev outn1
 + on off on off off on off on off on off on on off sw1
 
 * turn on the sw2 Cs2a sampling and reset switches
-xs2 VDD VSS lev lev VREFP VREFN vcmi aip ain aop aon bip bin bop bon sump2 sumn2 lev outn2
+xs2 VDD VSS lev lev VREFP VREFN vcmi lev lev aip ain aop aon bip bin bop bon sump2 sumn2 lev outn2
 + on off on off off on off on off on off on on off sw2
 
 * turn on the sw1 DAC switches for v = 1
 idp VSS cip4 1u
 idn VSS cin4 1u
-xs4 VDD VSS lev lev VREFP VREFN vcmi cip4 cin4 cop4 con4 vcmi vcmi lev lev
+xs4 VDD VSS lev lev VREFP VREFN vcmi vcm4 cip4 cin4 cop4 con4 vcmi vcmi lev lev
 + off on off on off on off on on off off on off on sw1
 
 * step a 1 kOhm source into Cs1 (two 125 fF units a side) with the plate side on vcmi
@@ -40,7 +40,7 @@ vstep src 0 pwl(0 0.29
 + 120n 0.81 120.01n 0.89 130n 0.89 130.01n 0.91)
 rsrcp src inp3 1k
 rsrcn src inn3 1k
-xs3 VDD VSS inp3 inn3 VREFP VREFN vcmi cip3 cin3 cop3 con3 sum3p sum3n out3p out3n
+xs3 VDD VSS inp3 inn3 VREFP VREFN vcmi vcm3 cip3 cin3 cop3 con3 sum3p sum3n out3p out3n
 + on off on off off on off on off on off on off on sw1
 xcs1a cip3 cop3 cap_cmim w=9.08u l=9.08u
 xcs1b cip3 cop3 cap_cmim w=9.08u l=9.08u

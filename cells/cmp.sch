@@ -72,28 +72,6 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 440 520 0 1 {name=ML9 l=0.13u w=0.5u ng=1 m=1 mod
 T {ML9: same load on apb as on anb} 480 545 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 520 0 0 {name=ML10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {ML10: latch feedback, minimum} 200 470 0 1 0.2 0.2 {}
-C {capa.sym} -380 -90 0 0 {name=CW0 m=1 value=1f footprint=1206 device="wire estimate"}
-T {CW0: wire estimate} -300 -155 0 1 0.2 0.2 {}
-C {capa.sym} 360 -110 0 1 {name=CW1 m=1 value=1f footprint=1206 device="wire estimate"}
-T {CW1: wire estimate} 300 -155 0 0 0.2 0.2 {}
-C {capa.sym} -200 50 0 0 {name=CW2 m=1 value=1f footprint=1206 device="wire estimate"}
-T {CW2: wire estimate} -215 55 0 1 0.2 0.2 {}
-C {capa.sym} 200 50 0 1 {name=CW3 m=1 value=1f footprint=1206 device="wire estimate"}
-T {CW3: wire estimate} 215 55 0 0 0.2 0.2 {}
-C {capa.sym} 90 190 0 0 {name=CW4 m=1 value=1f footprint=1206 device="wire estimate"}
-T {CW4: wire estimate} 105 235 0 0 0.2 0.2 {}
-C {capa.sym} -540 -90 0 1 {name=CW5 m=1 value=1f footprint=1206 device="wire estimate"}
-T {CW5: wire estimate} -400 -320 0 1 0.2 0.2 {}
-C {capa.sym} 540 -110 0 0 {name=CW6 m=1 value=1f footprint=1206 device="wire estimate"}
-T {CW6: wire estimate} 400 -320 0 0 0.2 0.2 {}
-C {capa.sym} -820 330 0 1 {name=CW7 m=1 value=1f footprint=1206 device="wire estimate"}
-T {CW7: wire estimate} -835 375 0 1 0.2 0.2 {}
-C {capa.sym} 820 330 0 0 {name=CW8 m=1 value=1f footprint=1206 device="wire estimate"}
-T {CW8: wire estimate} 835 375 0 0 0.2 0.2 {}
-C {capa.sym} 180 910 0 0 {name=CW9 m=1 value=1f footprint=1206 device="wire estimate"}
-T {CW9: wire estimate} 195 955 0 0 0.2 0.2 {}
-C {capa.sym} -180 910 0 1 {name=CW10 m=1 value=1f footprint=1206 device="wire estimate"}
-T {CW10: wire estimate} -195 955 0 1 0.2 0.2 {}
 N -160 100 -220 100 {lab=inp}
 N -120 -170 -120 -120 {lab=an}
 N -120 -120 -120 -90 {lab=an}
@@ -166,8 +144,6 @@ N -760 -120 -760 200 {lab=anb}
 N -760 200 -760 300 {lab=anb}
 N -760 300 -760 580 {lab=anb}
 N -760 580 -460 580 {lab=anb}
-N 760 300 820 300 {lab=apb}
-N -760 300 -820 300 {lab=anb}
 N -460 520 -460 580 {lab=anb}
 N -460 580 -460 640 {lab=anb}
 N -420 550 -420 580 {lab=v}
@@ -236,11 +212,6 @@ C {lab_pin.sym} -40 220 0 0 {name=l25 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 0 250 2 0 {name=l26 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 0 220 2 0 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 40 160 0 0 {name=l28 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 90 220 2 0 {name=l29 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -200 80 2 0 {name=l30 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 200 80 0 0 {name=l31 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -380 -60 2 0 {name=l32 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 360 -80 0 0 {name=l33 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 460 -210 2 0 {name=l34 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 460 -70 2 0 {name=l35 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 460 -240 2 0 {name=l36 sig_type=std_logic lab=VDD}
@@ -250,7 +221,6 @@ C {lab_pin.sym} 660 -70 2 0 {name=l39 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 660 -240 2 0 {name=l40 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 660 -40 2 0 {name=l41 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 580 -140 0 0 {name=l42 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 540 -80 2 0 {name=l43 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -460 -190 0 0 {name=l44 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -460 -50 0 0 {name=l45 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -460 -220 0 0 {name=l46 sig_type=std_logic lab=VDD}
@@ -260,11 +230,8 @@ C {lab_pin.sym} -660 -50 0 0 {name=l49 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -660 -220 0 0 {name=l50 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -660 -20 0 0 {name=l51 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} -590 -120 0 0 {name=l52 sig_type=std_logic lab=sn}
-C {lab_pin.sym} -540 -60 0 0 {name=l53 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 760 200 0 0 {name=l54 sig_type=std_logic lab=apb}
 C {lab_wire.sym} -760 200 0 0 {name=l55 sig_type=std_logic lab=anb}
-C {lab_pin.sym} 820 360 2 0 {name=l56 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -820 360 0 0 {name=l57 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -420 520 2 0 {name=l58 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -220 520 0 0 {name=l59 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -420 640 2 0 {name=l60 sig_type=std_logic lab=VSS}
@@ -286,5 +253,3 @@ C {lab_pin.sym} 220 690 2 0 {name=l75 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 180 660 0 0 {name=l76 sig_type=std_logic lab=frc}
 C {lab_wire.sym} 370 470 0 0 {name=l77 sig_type=std_logic lab=nr}
 C {lab_wire.sym} 420 700 0 0 {name=l78 sig_type=std_logic lab=nf}
-C {lab_pin.sym} 180 940 2 0 {name=l79 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -180 940 0 0 {name=l80 sig_type=std_logic lab=VSS}

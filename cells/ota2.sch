@@ -99,26 +99,6 @@ C {sg13g2_pr/cap_cmim.sym} 780 560 0 0 {name=CSP model=cap_cmim w=2.24u l=2.24u 
 T {CSP: CMFB refresh, half of sense, 7.5 fF} 440 535 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -780 560 0 1 {name=CSN model=cap_cmim w=2.24u l=2.24u m=1 spiceprefix=X}
 T {CSN: CMFB refresh, half of sense, 7.5 fF} -440 535 0 1 0.2 0.2 {}
-C {capa.sym} 120 -170 0 0 {name=CWtail m=1 value=4f footprint=1206 device="ceramic capacitor"}
-T {CWtail: wire estimate} 135 -125 0 0 0.2 0.2 {}
-C {capa.sym} 200 120 0 0 {name=CWfoldp m=1 value=3f footprint=1206 device="ceramic capacitor"}
-T {CWfoldp: wire estimate} 215 165 0 0 0.2 0.2 {}
-C {capa.sym} -200 120 0 1 {name=CWfoldn m=1 value=3f footprint=1206 device="ceramic capacitor"}
-T {CWfoldn: wire estimate} -215 165 0 1 0.2 0.2 {}
-C {capa.sym} 340 -170 0 0 {name=CWupp m=1 value=2f footprint=1206 device="ceramic capacitor"}
-T {CWupp: wire estimate} 315 -215 0 1 0.2 0.2 {}
-C {capa.sym} -340 -170 0 1 {name=CWupn m=1 value=2f footprint=1206 device="ceramic capacitor"}
-T {CWupn: wire estimate} -315 -215 0 0 0.2 0.2 {}
-C {capa.sym} 1200 -50 0 0 {name=CWoutp m=1 value=5f footprint=1206 device="ceramic capacitor"}
-T {CWoutp: wire estimate} 1215 -5 0 0 0.2 0.2 {}
-C {capa.sym} -1200 -50 0 1 {name=CWoutn m=1 value=5f footprint=1206 device="ceramic capacitor"}
-T {CWoutn: wire estimate} -1215 -5 0 1 0.2 0.2 {}
-C {capa.sym} 0 420 2 0 {name=CWcmc m=1 value=3f footprint=1206 device="ceramic capacitor"}
-T {CWcmc: wire estimate} 15 370 0 0 0.2 0.2 {}
-C {capa.sym} 880 60 0 0 {name=CWgp m=1 value=2f footprint=1206 device="ceramic capacitor"}
-T {CWgp: wire estimate} 680 102 0 0 0.2 0.2 {}
-C {capa.sym} -880 60 0 1 {name=CWgn m=1 value=2f footprint=1206 device="ceramic capacitor"}
-T {CWgn: wire estimate} -680 102 0 1 0.2 0.2 {}
 N -440 -340 -420 -340 {lab=VDD}
 N -420 -340 0 -340 {lab=VDD}
 N 0 -340 420 -340 {lab=VDD}
@@ -134,7 +114,6 @@ N 0 -200 0 -180 {lab=tail}
 N 0 -180 0 -150 {lab=tail}
 N -80 -150 0 -150 {lab=tail}
 N 0 -150 80 -150 {lab=tail}
-N 0 -200 120 -200 {lab=tail}
 N 80 -90 80 -120 {lab=tail}
 N 80 -120 80 -150 {lab=tail}
 N 80 -60 60 -60 {lab=tail}
@@ -149,8 +128,6 @@ N 420 -290 420 -340 {lab=VDD}
 N 420 -230 420 -215 {lab=upp}
 N 420 -215 420 -200 {lab=upp}
 N 420 -200 420 -170 {lab=upp}
-N 420 -215 340 -215 {lab=upp}
-N 340 -215 340 -200 {lab=upp}
 N 420 -110 420 -80 {lab=outp}
 N 420 -80 420 0 {lab=outp}
 N 420 -80 1200 -80 {lab=outp}
@@ -221,8 +198,6 @@ N -420 -290 -420 -340 {lab=VDD}
 N -420 -230 -420 -215 {lab=upn}
 N -420 -215 -420 -200 {lab=upn}
 N -420 -200 -420 -170 {lab=upn}
-N -420 -215 -340 -215 {lab=upn}
-N -340 -215 -340 -200 {lab=upn}
 N -420 -110 -420 -80 {lab=outn}
 N -420 -80 -420 0 {lab=outn}
 N -420 -80 -1200 -80 {lab=outn}
@@ -287,17 +262,13 @@ C {lab_pin.sym} -1000 300 0 0 {name=l2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -40 -260 0 0 {name=l3 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 0 -260 2 0 {name=l4 sig_type=std_logic lab=VDD}
 C {lab_wire.sym} 0 -180 0 0 {name=l5 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 120 -140 2 0 {name=l6 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 250 90 0 0 {name=l7 sig_type=std_logic lab=foldp}
-C {lab_pin.sym} 200 150 2 0 {name=l8 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 460 -260 2 0 {name=l9 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 420 -260 0 0 {name=l10 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 460 -140 2 0 {name=l11 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 420 -140 0 0 {name=l12 sig_type=std_logic lab=VDD}
 C {lab_wire.sym} 420 -200 0 0 {name=l13 sig_type=std_logic lab=upp}
-C {lab_pin.sym} 340 -140 0 0 {name=l14 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 30 0 0 {name=l15 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1200 -20 2 0 {name=l16 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 460 190 2 0 {name=l17 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 420 190 0 0 {name=l18 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 580 50 2 0 {name=l19 sig_type=std_logic lab=VDD}
@@ -309,7 +280,6 @@ C {lab_pin.sym} 940 -10 0 0 {name=l24 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 980 -10 2 0 {name=l25 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 980 120 2 0 {name=l26 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 860 30 0 0 {name=l27 sig_type=std_logic lab=gp}
-C {lab_pin.sym} 880 90 2 0 {name=l28 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 80 480 0 0 {name=l29 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 120 480 2 0 {name=l30 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 300 480 2 0 {name=l31 sig_type=std_logic lab=p1b}
@@ -331,15 +301,12 @@ C {lab_wire.sym} 1050 570 0 0 {name=l46 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 1090 390 2 0 {name=l47 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1090 690 2 0 {name=l48 sig_type=std_logic lab=vcmo}
 C {lab_wire.sym} -250 90 0 0 {name=l49 sig_type=std_logic lab=foldn}
-C {lab_pin.sym} -200 150 0 0 {name=l50 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -460 -260 0 0 {name=l51 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} -420 -260 2 0 {name=l52 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -460 -140 0 0 {name=l53 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} -420 -140 2 0 {name=l54 sig_type=std_logic lab=VDD}
 C {lab_wire.sym} -420 -200 0 0 {name=l55 sig_type=std_logic lab=upn}
-C {lab_pin.sym} -340 -140 2 0 {name=l56 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -420 30 2 0 {name=l57 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -1200 -20 0 0 {name=l58 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -460 190 0 0 {name=l59 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} -420 190 2 0 {name=l60 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -580 50 0 0 {name=l61 sig_type=std_logic lab=VDD}
@@ -351,7 +318,6 @@ C {lab_pin.sym} -940 -10 2 0 {name=l66 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} -980 -10 0 0 {name=l67 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -980 120 0 0 {name=l68 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} -860 30 0 0 {name=l69 sig_type=std_logic lab=gn}
-C {lab_pin.sym} -880 90 0 0 {name=l70 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -80 480 2 0 {name=l71 sig_type=std_logic lab=p1}
 C {lab_pin.sym} -120 480 0 0 {name=l72 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -300 480 0 0 {name=l73 sig_type=std_logic lab=p1b}
@@ -374,4 +340,3 @@ C {lab_pin.sym} -1090 390 0 0 {name=l89 sig_type=std_logic lab=outn}
 C {lab_pin.sym} -1090 690 0 0 {name=l90 sig_type=std_logic lab=vcmo}
 C {lab_wire.sym} 60 450 0 0 {name=l91 sig_type=std_logic lab=cmc}
 C {lab_wire.sym} 0 690 0 0 {name=l92 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 0 390 0 0 {name=l93 sig_type=std_logic lab=VSS}

@@ -212,46 +212,6 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 200 4220 0 0 {name=MNCK l=0.13u w=0.5u ng=1 m=1 m
 T {MNCK: logic load only, minimum inverter} 180 4262 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 4080 0 0 {name=MPCK l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {MPCK: logic load only, minimum inverter} 180 4024 0 0 0.2 0.2 {}
-C {capa.sym} 630 -370 0 0 {name=CW0 m=1 value=5f footprint=1206 device="wire estimate"}
-T {CW0: wire estimate} 620 -325 0 0 0.2 0.2 {}
-C {capa.sym} 370 30 0 0 {name=CW1 m=1 value=5f footprint=1206 device="wire estimate"}
-T {CW1: wire estimate} 360 75 0 0 0.2 0.2 {}
-C {capa.sym} 1830 30 0 0 {name=CW2 m=1 value=5f footprint=1206 device="wire estimate"}
-T {CW2: wire estimate} 1820 75 0 0 0.2 0.2 {}
-C {capa.sym} 1570 30 0 0 {name=CW3 m=1 value=5f footprint=1206 device="wire estimate"}
-T {CW3: wire estimate} 1560 75 0 0 0.2 0.2 {}
-C {capa.sym} 1930 510 0 0 {name=CW4 m=1 value=5f footprint=1206 device="wire estimate"}
-T {CW4: wire estimate} 1920 555 0 0 0.2 0.2 {}
-C {capa.sym} 1670 510 0 0 {name=CW5 m=1 value=5f footprint=1206 device="wire estimate"}
-T {CW5: wire estimate} 1660 555 0 0 0.2 0.2 {}
-C {capa.sym} 1930 1090 0 0 {name=CW6 m=1 value=5f footprint=1206 device="wire estimate"}
-T {CW6: wire estimate} 1920 1135 0 0 0.2 0.2 {}
-C {capa.sym} 1670 1090 0 0 {name=CW7 m=1 value=5f footprint=1206 device="wire estimate"}
-T {CW7: wire estimate} 1660 1135 0 0 0.2 0.2 {}
-C {capa.sym} 630 1580 0 0 {name=CW8 m=1 value=5f footprint=1206 device="wire estimate"}
-T {CW8: wire estimate} 620 1625 0 0 0.2 0.2 {}
-C {capa.sym} 370 1980 0 0 {name=CW9 m=1 value=5f footprint=1206 device="wire estimate"}
-T {CW9: wire estimate} 360 2025 0 0 0.2 0.2 {}
-C {capa.sym} 1830 1980 0 0 {name=CW10 m=1 value=5f footprint=1206 device="wire estimate"}
-T {CW10: wire estimate} 1820 2025 0 0 0.2 0.2 {}
-C {capa.sym} 1570 1980 0 0 {name=CW11 m=1 value=5f footprint=1206 device="wire estimate"}
-T {CW11: wire estimate} 1560 2025 0 0 0.2 0.2 {}
-C {capa.sym} 1930 2460 0 0 {name=CW12 m=1 value=5f footprint=1206 device="wire estimate"}
-T {CW12: wire estimate} 1920 2505 0 0 0.2 0.2 {}
-C {capa.sym} 1670 2460 0 0 {name=CW13 m=1 value=5f footprint=1206 device="wire estimate"}
-T {CW13: wire estimate} 1660 2505 0 0 0.2 0.2 {}
-C {capa.sym} 1930 3040 0 0 {name=CW14 m=1 value=5f footprint=1206 device="wire estimate"}
-T {CW14: wire estimate} 1920 3085 0 0 0.2 0.2 {}
-C {capa.sym} 1670 3040 0 0 {name=CW15 m=1 value=5f footprint=1206 device="wire estimate"}
-T {CW15: wire estimate} 1660 3085 0 0 0.2 0.2 {}
-C {capa.sym} 630 3680 0 0 {name=CW16 m=1 value=5f footprint=1206 device="wire estimate"}
-T {CW16: wire estimate} 620 3725 0 0 0.2 0.2 {}
-C {capa.sym} 370 3680 0 0 {name=CW17 m=1 value=5f footprint=1206 device="wire estimate"}
-T {CW17: wire estimate} 360 3725 0 0 0.2 0.2 {}
-C {capa.sym} 1730 3680 0 0 {name=CW18 m=1 value=5f footprint=1206 device="wire estimate"}
-T {CW18: wire estimate} 1720 3725 0 0 0.2 0.2 {}
-C {capa.sym} 330 4180 0 0 {name=CW19 m=1 value=5f footprint=1206 device="wire estimate"}
-T {CW19: wire estimate} 320 4225 0 0 0.2 0.2 {}
 N 180 -70 180 0 {lab=PHI1}
 N 180 0 180 70 {lab=PHI1}
 N 220 -40 220 0 {lab=p1b}
@@ -540,12 +500,10 @@ C {lab_pin.sym} 520 -70 2 0 {name=l5 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 520 -100 2 0 {name=l6 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 520 70 2 0 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 520 100 2 0 {name=l8 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 370 60 2 0 {name=l9 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 520 -470 2 0 {name=l10 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 520 -500 2 0 {name=l11 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 520 -330 2 0 {name=l12 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 520 -300 2 0 {name=l13 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 630 -340 2 0 {name=l14 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 -70 2 0 {name=l15 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 -100 2 0 {name=l16 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 70 2 0 {name=l17 sig_type=std_logic lab=VSS}
@@ -565,8 +523,6 @@ C {lab_pin.sym} 1720 -70 2 0 {name=l30 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1720 -100 2 0 {name=l31 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1720 70 2 0 {name=l32 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1720 100 2 0 {name=l33 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1570 60 2 0 {name=l34 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1830 60 2 0 {name=l35 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1120 590 2 0 {name=l36 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1120 560 2 0 {name=l37 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1120 730 2 0 {name=l38 sig_type=std_logic lab=VSS}
@@ -585,8 +541,6 @@ C {lab_pin.sym} 1820 410 2 0 {name=l50 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1820 380 2 0 {name=l51 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1820 550 2 0 {name=l52 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1820 580 2 0 {name=l53 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1670 540 2 0 {name=l54 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1930 540 2 0 {name=l55 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1280 1240 0 0 {name=l56 sig_type=std_logic lab=cali}
 C {lab_pin.sym} 1420 1000 2 0 {name=l57 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1420 970 2 0 {name=l58 sig_type=std_logic lab=VDD}
@@ -600,8 +554,6 @@ C {lab_pin.sym} 1820 990 2 0 {name=l65 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1820 960 2 0 {name=l66 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1820 1130 2 0 {name=l67 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1820 1160 2 0 {name=l68 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1670 1120 2 0 {name=l69 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1930 1120 2 0 {name=l70 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 1880 2 0 {name=l71 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 1850 2 0 {name=l72 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 2020 2 0 {name=l73 sig_type=std_logic lab=VSS}
@@ -610,12 +562,10 @@ C {lab_pin.sym} 520 1880 2 0 {name=l75 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 520 1850 2 0 {name=l76 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 520 2020 2 0 {name=l77 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 520 2050 2 0 {name=l78 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 370 2010 2 0 {name=l79 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 520 1480 2 0 {name=l80 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 520 1450 2 0 {name=l81 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 520 1620 2 0 {name=l82 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 520 1650 2 0 {name=l83 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 630 1610 2 0 {name=l84 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 1880 2 0 {name=l85 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 1850 2 0 {name=l86 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 2020 2 0 {name=l87 sig_type=std_logic lab=VSS}
@@ -635,8 +585,6 @@ C {lab_pin.sym} 1720 1880 2 0 {name=l100 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1720 1850 2 0 {name=l101 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1720 2020 2 0 {name=l102 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1720 2050 2 0 {name=l103 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1570 2010 2 0 {name=l104 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1830 2010 2 0 {name=l105 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1280 2610 0 0 {name=l106 sig_type=std_logic lab=v}
 C {lab_pin.sym} 1420 2370 2 0 {name=l107 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1420 2340 2 0 {name=l108 sig_type=std_logic lab=VDD}
@@ -658,8 +606,6 @@ C {lab_pin.sym} 1820 2360 2 0 {name=l115 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1820 2330 2 0 {name=l116 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1820 2500 2 0 {name=l117 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1820 2530 2 0 {name=l118 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1670 2490 2 0 {name=l119 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1930 2490 2 0 {name=l120 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1120 3120 2 0 {name=l121 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1120 3090 2 0 {name=l122 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1120 3260 2 0 {name=l123 sig_type=std_logic lab=VSS}
@@ -685,8 +631,6 @@ C {lab_pin.sym} 1820 2940 2 0 {name=l135 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1820 2910 2 0 {name=l136 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1820 3080 2 0 {name=l137 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1820 3110 2 0 {name=l138 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1670 3070 2 0 {name=l139 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1930 3070 2 0 {name=l140 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 3580 2 0 {name=l141 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 3550 2 0 {name=l142 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 3720 2 0 {name=l143 sig_type=std_logic lab=VSS}
@@ -695,8 +639,6 @@ C {lab_pin.sym} 520 3580 2 0 {name=l145 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 520 3550 2 0 {name=l146 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 520 3720 2 0 {name=l147 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 520 3750 2 0 {name=l148 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 370 3710 2 0 {name=l149 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 630 3710 2 0 {name=l150 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1120 3460 2 0 {name=l151 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1120 3430 2 0 {name=l152 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1120 3580 2 0 {name=l153 sig_type=std_logic lab=VDD}
@@ -713,13 +655,11 @@ C {lab_pin.sym} 1620 3580 2 0 {name=l163 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1620 3550 2 0 {name=l164 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1620 3720 2 0 {name=l165 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620 3750 2 0 {name=l166 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1730 3710 2 0 {name=l167 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 4080 2 0 {name=l168 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 4050 2 0 {name=l169 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 4220 2 0 {name=l170 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 4250 2 0 {name=l171 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 100 4150 0 0 {name=l172 sig_type=std_logic lab=PHI2}
-C {lab_pin.sym} 330 4210 2 0 {name=l173 sig_type=std_logic lab=VSS}
 T {Chopper drive} 100 4500 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 4720 0 0 {name=MNCHI l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MNCHI: 1.5 um, so its delay into the ch
@@ -745,10 +685,6 @@ T {MNCHB: same as MNCH, so ch and chb
 see the same load and edge} 780 5222 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 5040 0 0 {name=MPCHB l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {MPCHB: same as MPCH} 780 4984 0 0 0.2 0.2 {}
-C {capa.sym} 930 4680 0 0 {name=CW20 m=1 value=5f footprint=1206 device="wire estimate"}
-T {CW20: wire estimate} 920 4725 0 0 0.2 0.2 {}
-C {capa.sym} 930 5140 0 0 {name=CW21 m=1 value=5f footprint=1206 device="wire estimate"}
-T {CW21: wire estimate} 920 5185 0 0 0.2 0.2 {}
 N 100 4650 240 4650 {lab=chi}
 N 240 4650 480 4650 {lab=chi}
 N 480 4580 480 4650 {lab=chi}
@@ -789,7 +725,6 @@ C {lab_pin.sym} 820 4580 2 0 {name=l180 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 4550 2 0 {name=l181 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 4720 2 0 {name=l182 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 4750 2 0 {name=l183 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 930 4710 2 0 {name=l184 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 440 5050 0 0 {name=l185 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 480 5050 2 0 {name=l186 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 5050 0 0 {name=l187 sig_type=std_logic lab=VSS}
@@ -798,4 +733,3 @@ C {lab_pin.sym} 820 5040 2 0 {name=l189 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 5010 2 0 {name=l190 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 5180 2 0 {name=l191 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 5210 2 0 {name=l192 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 930 5170 2 0 {name=l193 sig_type=std_logic lab=VSS}

@@ -13,6 +13,7 @@ C {ipin.sym} 100 420 0 0 {name=p4 lab=INN}
 C {ipin.sym} -200 -120 0 0 {name=p5 lab=VREFP}
 C {ipin.sym} -200 -80 0 0 {name=p6 lab=VREFN}
 C {ipin.sym} -200 -40 0 0 {name=p7 lab=vcmi}
+C {iopin.sym} -200 -20 0 0 {name=p30 lab=vcm}
 C {iopin.sym} 1320 -200 2 0 {name=p8 lab=cip}
 C {iopin.sym} 1320 700 2 0 {name=p9 lab=cin}
 C {iopin.sym} 1900 -200 2 0 {name=p10 lab=cop}

@@ -9,9 +9,9 @@ V {}
 S {}
 E {}
 L 4 -100 -20 100 -20 {}
-L 4 -100 300 100 300 {}
-L 4 -100 -20 -100 300 {}
-L 4 100 -20 100 300 {}
+L 4 -100 320 100 320 {}
+L 4 -100 -20 -100 320 {}
+L 4 100 -20 100 320 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=VDD dir=inout}
 L 7 -120 0 -100 0 {}
 T {VDD} -95 -6 0 0 0.2 0.2 {}
@@ -33,30 +33,33 @@ T {VREFN} -95 94 0 0 0.2 0.2 {}
 B 5 -122.5 117.5 -117.5 122.5 {name=vcmi dir=in}
 L 7 -120 120 -100 120 {}
 T {vcmi} -95 114 0 0 0.2 0.2 {}
-B 5 -122.5 137.5 -117.5 142.5 {name=cip dir=inout}
+B 5 -122.5 137.5 -117.5 142.5 {name=vcm dir=inout}
 L 7 -120 140 -100 140 {}
-T {cip} -95 134 0 0 0.2 0.2 {}
-B 5 -122.5 157.5 -117.5 162.5 {name=cin dir=inout}
+T {vcm} -95 134 0 0 0.2 0.2 {}
+B 5 -122.5 157.5 -117.5 162.5 {name=cip dir=inout}
 L 7 -120 160 -100 160 {}
-T {cin} -95 154 0 0 0.2 0.2 {}
-B 5 -122.5 177.5 -117.5 182.5 {name=cop dir=inout}
+T {cip} -95 154 0 0 0.2 0.2 {}
+B 5 -122.5 177.5 -117.5 182.5 {name=cin dir=inout}
 L 7 -120 180 -100 180 {}
-T {cop} -95 174 0 0 0.2 0.2 {}
-B 5 -122.5 197.5 -117.5 202.5 {name=con dir=inout}
+T {cin} -95 174 0 0 0.2 0.2 {}
+B 5 -122.5 197.5 -117.5 202.5 {name=cop dir=inout}
 L 7 -120 200 -100 200 {}
-T {con} -95 194 0 0 0.2 0.2 {}
-B 5 -122.5 217.5 -117.5 222.5 {name=sump dir=inout}
+T {cop} -95 194 0 0 0.2 0.2 {}
+B 5 -122.5 217.5 -117.5 222.5 {name=con dir=inout}
 L 7 -120 220 -100 220 {}
-T {sump} -95 214 0 0 0.2 0.2 {}
-B 5 -122.5 237.5 -117.5 242.5 {name=sumn dir=inout}
+T {con} -95 214 0 0 0.2 0.2 {}
+B 5 -122.5 237.5 -117.5 242.5 {name=sump dir=inout}
 L 7 -120 240 -100 240 {}
-T {sumn} -95 234 0 0 0.2 0.2 {}
-B 5 -122.5 257.5 -117.5 262.5 {name=outp dir=inout}
+T {sump} -95 234 0 0 0.2 0.2 {}
+B 5 -122.5 257.5 -117.5 262.5 {name=sumn dir=inout}
 L 7 -120 260 -100 260 {}
-T {outp} -95 254 0 0 0.2 0.2 {}
-B 5 -122.5 277.5 -117.5 282.5 {name=outn dir=inout}
+T {sumn} -95 254 0 0 0.2 0.2 {}
+B 5 -122.5 277.5 -117.5 282.5 {name=outp dir=inout}
 L 7 -120 280 -100 280 {}
-T {outn} -95 274 0 0 0.2 0.2 {}
+T {outp} -95 274 0 0 0.2 0.2 {}
+B 5 -122.5 297.5 -117.5 302.5 {name=outn dir=inout}
+L 7 -120 300 -100 300 {}
+T {outn} -95 294 0 0 0.2 0.2 {}
 B 5 117.5 -2.5 122.5 2.5 {name=p1 dir=in}
 L 7 120 0 100 0 {}
 T {p1} 95 -6 0 1 0.2 0.2 {}
@@ -99,5 +102,5 @@ T {rs} 95 234 0 1 0.2 0.2 {}
 B 5 117.5 257.5 122.5 262.5 {name=rsb dir=in}
 L 7 120 260 100 260 {}
 T {rsb} 95 254 0 1 0.2 0.2 {}
-T {@symname} -40 305 0 0 0.25 0.25 {}
+T {@symname} -40 325 0 0 0.25 0.25 {}
 T {@name} -40 -40 0 0 0.25 0.25 {}

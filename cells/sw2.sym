@@ -9,9 +9,9 @@ V {}
 S {}
 E {}
 L 4 -100 -20 100 -20 {}
-L 4 -100 340 100 340 {}
-L 4 -100 -20 -100 340 {}
-L 4 100 -20 100 340 {}
+L 4 -100 380 100 380 {}
+L 4 -100 -20 -100 380 {}
+L 4 100 -20 100 380 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=VDD dir=inout}
 L 7 -120 0 -100 0 {}
 T {VDD} -95 -6 0 0 0.2 0.2 {}
@@ -33,36 +33,42 @@ T {VREFN} -95 94 0 0 0.2 0.2 {}
 B 5 -122.5 117.5 -117.5 122.5 {name=vcmi dir=in}
 L 7 -120 120 -100 120 {}
 T {vcmi} -95 114 0 0 0.2 0.2 {}
-B 5 -122.5 137.5 -117.5 142.5 {name=aip dir=inout}
+B 5 -122.5 137.5 -117.5 142.5 {name=vcmo dir=in}
 L 7 -120 140 -100 140 {}
-T {aip} -95 134 0 0 0.2 0.2 {}
-B 5 -122.5 157.5 -117.5 162.5 {name=ain dir=inout}
+T {vcmo} -95 134 0 0 0.2 0.2 {}
+B 5 -122.5 157.5 -117.5 162.5 {name=vcm dir=inout}
 L 7 -120 160 -100 160 {}
-T {ain} -95 154 0 0 0.2 0.2 {}
-B 5 -122.5 177.5 -117.5 182.5 {name=aop dir=inout}
+T {vcm} -95 154 0 0 0.2 0.2 {}
+B 5 -122.5 177.5 -117.5 182.5 {name=aip dir=inout}
 L 7 -120 180 -100 180 {}
-T {aop} -95 174 0 0 0.2 0.2 {}
-B 5 -122.5 197.5 -117.5 202.5 {name=aon dir=inout}
+T {aip} -95 174 0 0 0.2 0.2 {}
+B 5 -122.5 197.5 -117.5 202.5 {name=ain dir=inout}
 L 7 -120 200 -100 200 {}
-T {aon} -95 194 0 0 0.2 0.2 {}
-B 5 -122.5 217.5 -117.5 222.5 {name=bip dir=inout}
+T {ain} -95 194 0 0 0.2 0.2 {}
+B 5 -122.5 217.5 -117.5 222.5 {name=aop dir=inout}
 L 7 -120 220 -100 220 {}
-T {bip} -95 214 0 0 0.2 0.2 {}
-B 5 -122.5 237.5 -117.5 242.5 {name=bin dir=inout}
+T {aop} -95 214 0 0 0.2 0.2 {}
+B 5 -122.5 237.5 -117.5 242.5 {name=aon dir=inout}
 L 7 -120 240 -100 240 {}
-T {bin} -95 234 0 0 0.2 0.2 {}
-B 5 -122.5 257.5 -117.5 262.5 {name=bop dir=inout}
+T {aon} -95 234 0 0 0.2 0.2 {}
+B 5 -122.5 257.5 -117.5 262.5 {name=bip dir=inout}
 L 7 -120 260 -100 260 {}
-T {bop} -95 254 0 0 0.2 0.2 {}
-B 5 -122.5 277.5 -117.5 282.5 {name=bon dir=inout}
+T {bip} -95 254 0 0 0.2 0.2 {}
+B 5 -122.5 277.5 -117.5 282.5 {name=bin dir=inout}
 L 7 -120 280 -100 280 {}
-T {bon} -95 274 0 0 0.2 0.2 {}
-B 5 -122.5 297.5 -117.5 302.5 {name=sump dir=inout}
+T {bin} -95 274 0 0 0.2 0.2 {}
+B 5 -122.5 297.5 -117.5 302.5 {name=bop dir=inout}
 L 7 -120 300 -100 300 {}
-T {sump} -95 294 0 0 0.2 0.2 {}
-B 5 -122.5 317.5 -117.5 322.5 {name=sumn dir=inout}
+T {bop} -95 294 0 0 0.2 0.2 {}
+B 5 -122.5 317.5 -117.5 322.5 {name=bon dir=inout}
 L 7 -120 320 -100 320 {}
-T {sumn} -95 314 0 0 0.2 0.2 {}
+T {bon} -95 314 0 0 0.2 0.2 {}
+B 5 -122.5 337.5 -117.5 342.5 {name=sump dir=inout}
+L 7 -120 340 -100 340 {}
+T {sump} -95 334 0 0 0.2 0.2 {}
+B 5 -122.5 357.5 -117.5 362.5 {name=sumn dir=inout}
+L 7 -120 360 -100 360 {}
+T {sumn} -95 354 0 0 0.2 0.2 {}
 B 5 117.5 -2.5 122.5 2.5 {name=outp dir=inout}
 L 7 120 0 100 0 {}
 T {outp} 95 -6 0 1 0.2 0.2 {}
@@ -111,5 +117,5 @@ T {rs} 95 274 0 1 0.2 0.2 {}
 B 5 117.5 297.5 122.5 302.5 {name=rsb dir=in}
 L 7 120 300 100 300 {}
 T {rsb} 95 294 0 1 0.2 0.2 {}
-T {@symname} -40 345 0 0 0.25 0.25 {}
+T {@symname} -40 385 0 0 0.25 0.25 {}
 T {@name} -40 -40 0 0 0.25 0.25 {}

@@ -325,11 +325,15 @@ level. Two smaller slips cost runs: the sinks ran 22% high while their fingers w
 left the outputs off vcmo once MUP's current density changed. The refresh level is now
 OTA1's own node vbu, one finger of MUP biased like it.
 
-The 50 mV margin over Vdsat is met at every corner and crossing except ff, 1.08 V, 85 C,
-where the worst stack keeps 9 mV (19 mV with the wcs passives). PSP's vdss does not fall
-below about 4.3 thermal voltages, 0.132 V at 85 C, so two devices and a switch cannot
-each keep 50 mV in the 0.39 V that the swing edge leaves. The gain there is 56.2 and
-57.4 dB, so the margins were balanced instead.
+With R1 of the bias cell at 15.5 um the 50 mV margin over Vdsat was met at every corner
+and crossing except ff, 1.08 V, 85 C, where the worst stack kept 9 mV (19 mV with the wcs
+passives) and the gain was 56.2 and 57.4 dB. PSP's vdss does not fall below about 4.3
+thermal voltages, 0.132 V at 85 C, so two devices and a switch cannot each keep 50 mV in
+the 0.39 V that the swing edge leaves, and the margins were balanced instead. R1 then went
+to 13 um for settling at ss_cold, which raises every current by about 40% (as 1/R1^2).
+The PMOS cascode MKP then keeps -15 mV at ff, 1.08 V, 85 C (-2.6 mV with the wcs
+passives) and 49.4 mV at ff_hot, while the gain there is 52.1 dB. The row stays in
+``signoff/pending`` with that figure.
 
 Operating points of the block benches
 -------------------------------------

@@ -361,7 +361,7 @@ foreach xleg [list [expr {$caps_x - 1.45}] [expr {$caps_x + [lindex $caps_bbox 2
 }
 
 # Left-edge ports of the switches
-foreach {net y} {INP 61.3 INN 52.7 vcmi 57.0 VREFN 4.5 VREFP 7.5} {
+foreach {net y} {INP 61.3 INN 52.7 vcmi 57.0 VREFN 4.5 VREFP 7.5 vcm 6.0} {
     rect m3 0 [expr {$y - 0.25}] 0.5 [expr {$y + 0.25}]
     label_port $net m3 0 [expr {$y - 0.25}] 0.5 [expr {$y + 0.25}]
 }

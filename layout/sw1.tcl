@@ -218,9 +218,10 @@ rect m2 160.05 4.3 160.51 7.7
 via via2 160.28 6.0
 rect m3 0 4.2 62.3 4.8
 rect m3 0 7.2 61.3 7.8
-rect m3 39.7 5.7 160.6 6.3
+rect m3 0 5.7 160.6 6.3
 pin VREFN m3 0 4.2 0.5 4.8
 pin VREFP m3 0 7.2 0.5 7.8
+pin vcm m3 0 5.7 0.5 6.3
 foreach x {30 85 140} {
     rect m1 [expr {$x - 0.5}] 1.9 [expr {$x + 0.5}] 3.7
     rect m1 [expr {$x - 0.5}] 5.3 [expr {$x + 0.5}] 6.7

@@ -3,6 +3,7 @@
 import os
 import sys
 import time
+from dataclasses import replace
 
 import numpy as np
 
@@ -82,7 +83,54 @@ def parameters(corner):
                          cmp_offset=offset, cmp_polarity=polarity, cg=gate, chop_bit=chop_bit)
     print(f"k1 {params.k1:.5f}, k2 {params.k2:.5f}, r {params.r:.4f}, comparator polarity {polarity:+d}, "
           f"offset {offset * 1e6:.1f} uV, settling time {params.settle_time * 1e9:.2f} ns")
-    return params
+
+    residual1, residual2 = residual_offsets(params, blocks.integrator_states(corner))
+    print(f"residual offsets: {residual1 * 1e6:.1f} uV at the input, {residual2 * 1e6:.1f} uV at x1")
+    report("residual1_uv", round(residual1 * 1e6, 1))
+    report("residual2_uv", round(residual2 * 1e6, 1))
+    return replace(params, residual1=residual1, residual2=residual2)
+
+
+def drifts(params, decisions):
+    """Drift of x1 and of x2 over the integrator-state run, in the model"""
+    found = loop.convert(params, [0.0], len(decisions), trace=True, decisions=decisions)
+    x1, x2 = found["x1_phi1"][:, 0], found["x2_phi1"][:, 0]
+    return x1[-1] - x1[0], x2[-1] - x2[0]
+
+
+def residual_offsets(params, states):
+    """Residual offsets Vr1 and Vr2 that give the model the transistors' drifts
+
+    Each drift is linear in its offset, so one extra model run per offset finds it.
+    """
+    decisions = blocks.alternating_decisions(len(states["x1"]))
+    step = 1e-3
+    measured1 = states["x1"][-1] - states["x1"][0]
+    measured2 = states["x2"][-1] - states["x2"][0]
+    base1, _ = drifts(params, decisions)
+    moved1, _ = drifts(replace(params, residual1=step), decisions)
+    residual1 = step * (measured1 - base1) / (moved1 - base1)
+    params = replace(params, residual1=residual1)
+    _, base2 = drifts(params, decisions)
+    _, moved2 = drifts(replace(params, residual2=step), decisions)
+    residual2 = step * (measured2 - base2) / (moved2 - base2)
+    print(f"integrator states: x1 drifts {measured1 * 1e3:.3f} mV (model {base1 * 1e3:.3f}), "
+          f"x2 {measured2 * 1e3:.3f} mV (model {base2 * 1e3:.3f}) over {len(decisions) - 1} cycles")
+    return residual1, residual2
+
+
+def transition_distance(params, inputs, cycles, span=3e-3, resolution=2e-6):
+    """Distance from each input to the nearest change of its calibrated code, in volts"""
+    codes, _, _ = loop.codes(params, inputs, cycles)
+    offsets = np.arange(resolution, span, resolution)
+    distances = []
+    for value, code in zip(inputs, codes):
+        shifted = np.concatenate([value + offsets, value - offsets])
+        moved, _, _ = loop.codes(params, shifted, cycles)
+        changed = np.nonzero(moved != code)[0]
+        near = np.inf if len(changed) == 0 else min(offsets[index % len(offsets)] for index in changed)
+        distances.append(near)
+    return codes, distances
 
 
 def settle_time(fclk):
@@ -129,8 +177,9 @@ def main():
     print("counting levels across +-VREF", flush=True)
     report("levels", levels(params))
 
-    codes, _, calibration = loop.codes(params, [0.0, 0.3, -0.3], FAST)
-    print(f"fast mode: codes {list(codes)} at 0, +0.3 and -0.3 V, Dcal {calibration:.1f}")
+    codes, distances = transition_distance(params, [0.0, 0.3, -0.3], FAST)
+    for value, code, distance in zip((0.0, 0.3, -0.3), codes, distances):
+        print(f"fast mode: code {code} at {value:+.1f} V, {distance * 1e3:.3f} mV from the nearest transition")
     report("fast_p03", int(codes[1]))
     report("fast_m03", int(codes[2]))
     print(f"model bench done in {time.time() - start:.0f} s")

@@ -169,10 +169,41 @@ def comparator(corner):
     return polarity, float(-(ramp[index] + ramp[index + 1]) / 2)
 
 
+# Running cycles of the integrator-state deck, after its 40 cycles of reset
+RELEASE_CYCLE = 40
+STATE_CYCLES = 32
+
+
+def alternating_decisions(cycles):
+    """Decisions of the integrator-state deck: -1, +1, +1, -1 and again from the release
+
+    The pattern keeps x1 about zero on average, so x2 stays well inside OTA2's range.
+    """
+    return np.array([-1.0, 1.0, 1.0, -1.0] * (cycles // 4 + 1))[:cycles]
+
+
+def integrator_states(corner):
+    """x1 and x2 at the end of each PHI1 from the release on, both integrators running"""
+    period = 1 / corner.fclk
+    with open(corner.netlist) as handle:
+        text = handle.read()
+    # integ2 is hand-written SPICE until it is drawn and listed
+    second = "" if netlist.has_subckt(text, "integ2") else f".include {ROOT}/spice/integ2.spice"
+    stop = (RELEASE_CYCLE + STATE_CYCLES + 1) * period
+    folder = run_deck(corner, "int_offset", "int_offset.sp",
+                      {"TSTOP": f"{stop:.6g}", "ROOT": ROOT, "INTEG": second})
+    data = read_columns(os.path.join(folder, "states.txt"))
+    cycles = np.arange(RELEASE_CYCLE, RELEASE_CYCLE + STATE_CYCLES + 1)
+    edges = cycles * period + period / 2 - 1.5e-9
+    if data["time"][-1] < edges[-1]:
+        raise BlockError(f"the integrator-state run stopped at {data['time'][-1]:.3g} s")
+    return {"x1": np.interp(edges, data["time"], data["x1"]), "x2": np.interp(edges, data["time"], data["x2"])}
+
+
 # Integrator ports held in PHI1 with the reset on and the chopper straight
 HIGH_PORTS = {"p1", "p1i", "p1cb", "p2b", "dpb", "dnb", "rs", "chb"}
 LOW_PORTS = {"vss", "p1b", "p1ib", "p1c", "p2", "dp", "dn", "rsb", "ch"}
-NAMED_PORTS = {"vdd", "inp", "inn", "vrefp", "vrefn", "vcmi", "vcmo", "vbp", "vbpc", "vbnc", "vbn", "x1p", "x1n"}
+NAMED_PORTS = {"vdd", "inp", "inn", "vrefp", "vrefn", "vcmi", "vcmo", "vcm", "vbp", "vbpc", "vbnc", "vbn", "x1p", "x1n"}
 
 # Operating-point values that make up each terminal's capacitance
 TERMINAL_PARAMS = {"g": ("cgg", "cgsol", "cgdol"), "d": ("cdd", "cgdol", "cjd"), "s": ("css", "cgsol", "cjs")}

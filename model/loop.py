@@ -48,6 +48,11 @@ Incomplete settling. The output moves by dx = x' - x in PHI2 and keeps the error
 so the integrator ends at x + (1 - eps) dx. T is the settling time of the phase, tau
 the closed-loop time constant and SR the slew rate, all from block benches.
 
+Residual offsets. Charge that no OTA offset explains (unbalanced switch charge, the
+chopper's swaps as drawn) enters as two constants: Vr1, added to the input in Cs1's
+charge, and Vr2, added to x1 in Cs2a's charge. A block bench of both integrators at zero
+input, with the decisions alternating and every switch and chopper running, gives both.
+
 Comparator. v[n] = P sign(x2[n] + Vos_c), with the first decision forced to +1. Its
 polarity P is +1 when the cell is wired as the loop needs.
 
@@ -115,6 +120,8 @@ class Params:
     sigma2: float = 0.0
     cg: float = 0.0
     chop_bit: int = None
+    residual1: float = 0.0
+    residual2: float = 0.0
 
     @property
     def k1(self):
@@ -188,8 +195,11 @@ class Integrator:
         return x + (1 - settle_error(moved, self.ota.tau, self.ota.slew, self.settle_time)) * moved
 
 
-def convert(params, inputs, cycles, seed=None, trace=False):
-    """Decisions of one conversion for each input; returns D and, on request, states"""
+def convert(params, inputs, cycles, seed=None, trace=False, decisions=None):
+    """Decisions of one conversion for each input; returns D and, on request, states
+
+    decisions, when given, replaces the comparator with a fixed sequence of +-1.
+    """
     u = np.atleast_1d(np.asarray(inputs, dtype=float))
     first = Integrator(params.ota1, params.cs1, params.ci1, params.cp1, params.settle_time, params.cg)
     second = Integrator(params.ota2, params.cs2a, params.ci2, params.cp2, params.settle_time)
@@ -209,11 +219,16 @@ def convert(params, inputs, cycles, seed=None, trace=False):
     stopped = np.zeros(u.shape, dtype=bool)
     peak1 = np.abs(x1)
     peak2 = np.zeros_like(u)
-    bits, sampled, held = [], [], []
+    bits, sampled, held, second_held = [], [], [], []
 
     for n in range(cycles):
         # decide, the first decision forced
-        v = np.ones_like(u) if n == 0 else params.cmp_polarity * np.where(x2 + params.cmp_offset >= 0, 1.0, -1.0)
+        if decisions is not None:
+            v = np.full_like(u, decisions[n])
+        elif n == 0:
+            v = np.ones_like(u)
+        else:
+            v = params.cmp_polarity * np.where(x2 + params.cmp_offset >= 0, 1.0, -1.0)
         d += np.where(stopped, 0.0, (cycles - 1 - n + DECODER_R) * v)
         run = np.where(v == last, run + 1, 1)
         last = v
@@ -229,10 +244,11 @@ def convert(params, inputs, cycles, seed=None, trace=False):
         # integrate both stages in PHI2
         w1 = rng.normal(0.0, params.sigma1, u.shape) if params.sigma1 > 0 else 0.0
         w2 = rng.normal(0.0, params.sigma2, u.shape) if params.sigma2 > 0 else 0.0
-        charge1 = params.cs1 * (u + w1 - v * params.vref)
-        charge2 = params.cs2a * (x1 + w2) - params.cs2b * v * params.vref
+        charge1 = params.cs1 * (u + w1 + params.residual1 - v * params.vref)
+        charge2 = params.cs2a * (x1 + w2 + params.residual2) - params.cs2b * v * params.vref
         if trace:
             sampled.append(x1.copy())
+            second_held.append(x2.copy())
         x1, x2 = first.step(x1, charge1, states[n]), second.step(x2, charge2)
         peak1 = np.maximum(peak1, np.abs(x1))
         peak2 = np.maximum(peak2, np.abs(x2))
@@ -247,6 +263,7 @@ def convert(params, inputs, cycles, seed=None, trace=False):
         result["bits"] = np.array(bits)
         result["x1_phi1"] = np.array(sampled)
         result["x1_phi2"] = np.array(held)
+        result["x2_phi1"] = np.array(second_held)
     return result
 
 

@@ -61,6 +61,12 @@ def subckt(text, name):
     raise NetlistError(f"no subcircuit {name} in the netlist")
 
 
+def has_subckt(text, name):
+    """True when the netlist defines the subcircuit"""
+    return any(line.split()[:2] == [".subckt", name] for line in
+               (line.lower() for line in subckt_lines(text)))
+
+
 def header(text, name):
     """Port names of one subcircuit"""
     for line in subckt_lines(text):

@@ -1,11 +1,11 @@
 * First integrator
 
-.subckt integ1 VDD VSS INP INN VREFP VREFN vcmi vcmo vbp vbpc vbnc vbn x1p x1n
+.subckt integ1 VDD VSS INP INN VREFP VREFN vcmi vcmo vcm vbp vbpc vbnc vbn x1p x1n
 + p1 p1b p1i p1ib p1c p1cb p2 p2b dp dpb dn dnb rs rsb ch chb
 
 * The p-side plates feed the OTA's inverting input: this bottom-plate
 * phasing does not invert, so the charge lands on the Ci that faces outp.
-xsw VDD VSS INP INN VREFP VREFN vcmi cip cin cop con sumn sump x1p x1n
+xsw VDD VSS INP INN VREFP VREFN vcmi vcm cip cin cop con sumn sump x1p x1n
 + p1 p1b p1i p1ib p1c p1cb p2 p2b dp dpb dn dnb rs rsb sw1
 xota VDD VSS sump sumn x1p x1n vbp vbpc vbnc vbn vcmo p1 p1b p2 p2b cmc ch chb ota1
 

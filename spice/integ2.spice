@@ -1,11 +1,11 @@
 * Second integrator
 
-.subckt integ2 VDD VSS x1p x1n VREFP VREFN vcmi vcmo vbp vbpc vbnc vbn x2p x2n
+.subckt integ2 VDD VSS x1p x1n VREFP VREFN vcmi vcmo vcm vbp vbpc vbnc vbn x2p x2n
 + p1 p1b p1d p1db p2 p2b p2d p2db dp dpb dn dnb rs rsb
 
 * The p-side plates feed the OTA's inverting input: this bottom-plate
 * phasing does not invert, so the charge lands on the Ci that faces outp.
-xsw VDD VSS x1p x1n VREFP VREFN vcmi aip ain aop aon bip bin bop bon sumn sump x2p x2n
+xsw VDD VSS x1p x1n VREFP VREFN vcmi vcmo vcm aip ain aop aon bip bin bop bon sumn sump x2p x2n
 + p1 p1b p1d p1db p2 p2b p2d p2db dp dpb dn dnb rs rsb sw2
 xota VDD VSS sump sumn x2p x2n vbp vbpc vbnc vbn vcmo p1 p1b p2 p2b cmc ota2
 
@@ -93,17 +93,4 @@ xcin23 sumn x2p cap_cmim w=3.6u l=3.6u
 xcin24 sumn x2p cap_cmim w=3.6u l=3.6u
 xcin25 sumn x2p cap_cmim w=3.6u l=3.6u
 
-* Wire estimates that go once the integrator is drawn
-cwaip aip VSS 3f
-cwain ain VSS 3f
-cwbip bip VSS 2f
-cwbin bin VSS 2f
-cwaop aop VSS 2f
-cwaon aon VSS 2f
-cwbop bop VSS 2f
-cwbon bon VSS 2f
-cwsump sump VSS 4f
-cwsumn sumn VSS 4f
-cwx2p x2p VSS 8f
-cwx2n x2n VSS 8f
 .ends integ2
