@@ -389,7 +389,39 @@ simulated at ff_hot, each a single run of the bench:
        OTA1 (a netlist copy of ota2)
      - 64.6 mV
 
-None moved the settled level, so its cause is not the switch charge, the CMFB reference
-or the time step, and it was not found. The offset is downwards, which leaves OTA2's PMOS
-pair more headroom, and the fast-mode codes at every corner are unaffected. The row
-stays in ``signoff/pending`` with its best figure.
+None moved the settled level. The cause is that Cs2a's input plates were shorted together
+in PHI2 and Cs2b's in PHI1 with nothing driving them, so only the plates' parasitics pulled
+the summing nodes back to vcmi, a time constant of 25 to 45 cycles, against which the p2
+switches' charge held them low. Cs2a's idle plates now go to vcmo in PHI2 and Cs2b's to
+vcm (a new port of sw1 and integ1) in PHI1. ``int2_cm`` then reads 11.6 mV at tt,
+13.2 mV at ss_cold and 22.3 mV at ff_hot on the schematic (single runs).
+
+Drawn phase generator
+---------------------
+
+The first layout ran every net through a channel between the NMOS and PMOS rows, and the
+0.8 um delay stages picked up 11 to 13 fF, so the phase gap at ss_cold fell to -0.13 ns.
+The rows now abut with gates and drains joined across the gap, the tracks run under the
+NMOS row, and the delay chains sit next to the output edge. The extracted gap is then
+0.835 ns at ss_cold.
+
+Drawn comparator
+----------------
+
+The extracted comparator decided wrongly at +0.5 and +1 mV. The clock first ran beside
+one StrongARM node (1.43 fF against 0.37 fF), and moving it above the PMOS row balanced
+that. An offset of about +1.2 mV remains, because the di1 strap of the ABBA pair runs
+next to the tail strap and the gate pads while di2 does not. A cross-quad pair that maps
+di1 onto di2 under the mirror is the next layout, and the row stays in
+``signoff/pending``.
+
+Time points of the whole-circuit runs
+-------------------------------------
+
+ngspice sets trtol to 1 for the whole circuit when XSPICE devices are present, so the
+whole-circuit runs take about 293 time points a cycle against 176 for the analog core.
+Shorter bridge delays and slower output edges changed nothing (293 and 290). With
+``set xtrtol=7`` the ss_cold fast-mode run took 161 points a cycle and gave the same
+codes, but the tt run stopped with a time step too small at 1.25 us, so the option was
+not adopted.
+
