@@ -1,14 +1,6 @@
 # Second integrator, integ2
 
-proc snap {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [snap [expr {min($x1, $x2)}]]um [snap [expr {min($y1, $y2)}]]um \
-        [snap [expr {max($x1, $x2)}]]um [snap [expr {max($y1, $y2)}]]um
-    paint $layer
-}
+source layout/draw.tcl
 
 proc label_port {name layer x1 y1 x2 y2} {
     box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um

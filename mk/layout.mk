@@ -2,7 +2,7 @@
 
 PYTHON_EXE ?= /opt/eda/bin/python3
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT_CELLS := $(filter-out draw devices,$(basename $(notdir $(wildcard layout/*.tcl))))
+LAYOUT_CELLS := $(filter-out draw devices switches,$(basename $(notdir $(wildcard layout/*.tcl))))
 LAYOUT_GDS := $(addprefix build/layout/,$(addsuffix .gds,$(LAYOUT_CELLS)))
 
 .PHONY: layout
@@ -24,6 +24,7 @@ build/layout/sw1.gds build/layout/bias.gds: build/layout/%.gds: layout/%.tcl lay
 
 build/layout/integ1.gds: build/layout/ota1.gds build/layout/sw1.gds
 build/layout/integ2.gds: build/layout/ota2.gds build/layout/sw2.gds
+build/layout/sw1.gds build/layout/sw2.gds: layout/switches.tcl
 
 # picture of the drawn integrator for the docs (committed, made by this rule)
 doc/integ1_layout.png: build/layout/integ1.gds layout/plot.py
