@@ -59,7 +59,7 @@ def chopper(corner):
     return loop.CHOP_BIT, gate
 
 
-def parameters(corner):
+def parameters(corner, residuals=True):
     """Loop parameters from the netlist's capacitors and the block benches"""
     caps = capacitors(corner)
     chop_bit, gate = chopper(corner)
@@ -84,6 +84,8 @@ def parameters(corner):
     print(f"k1 {params.k1:.5f}, k2 {params.k2:.5f}, r {params.r:.4f}, comparator polarity {polarity:+d}, "
           f"offset {offset * 1e6:.1f} uV, settling time {params.settle_time * 1e9:.2f} ns")
 
+    if not residuals:
+        return params
     residual1, residual2 = residual_offsets(params, blocks.integrator_states(corner))
     print(f"residual offsets: {residual1 * 1e6:.1f} uV at the input, {residual2 * 1e6:.1f} uV at x1")
     report("residual1_uv", round(residual1 * 1e6, 1))

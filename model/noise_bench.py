@@ -111,7 +111,7 @@ def main():
         report("input_uv", round(total[chop_bit] * 1e6, 2))
 
     # The model with white noise sources of these sizes, as a check of the weighting
-    params = parameters(corner)
+    params = parameters(corner, residuals=False)
     sigma1 = np.hypot(ktc1, noise.rms(frequency, density))
     noisy = replace(params, sigma1=sigma1, sigma2=np.hypot(ktc2, noise.rms(frequency2, density2)))
     trials = np.full(400, 0.1)
