@@ -189,7 +189,10 @@ whole-circuit run at ss_cold added the last case. No limit of the specification 
      - serious
      - OTA1 is chopped at bit 1 of the cycle count (fclk/4): an NMOS input chopper before
        the pair's gates, and output choppers at the fold nodes and at the CMFB sources.
-     - ``noise`` at every corner, 85 C, with each term printed: @NOISE@
+     - ``noise`` at every corner, 85 C, with each term printed: 32.1, 30.9 and 33.5 uV
+       at tt, ss_cold and ff_hot, of which OTA1 22.1 to 22.7 uV (59.4 to 59.8 uV unchopped),
+       kT/C 18.6 to 20.3 uV, swap 8.0 to 9.9 uV and OTA2 9.0 to 9.7 uV (estimate, single
+       ``signoff sim`` runs of 844e783's tree)
    * - 14
      - An output chopper in series with x1 sits at mid-rail, where a transmission gate at
        ss, -20 C, 1.08 V needs 100 + 100 um for 500 Ohm, halves the loop crossover and
@@ -199,7 +202,9 @@ whole-circuit run at ss_cold added the last case. No limit of the specification 
        and PMOS at about 0.9 V. Nothing is in series with x1.
      - ``sw_res`` prints the chopper switches' resistance at ss_cold with back bias
        (0.35, 0.09 and 0.27 kOhm on the schematic); ``int1_settle`` toggles ch as the
-       controller does; ``ota1_dc`` and ``ota1_loop`` report the worse chopper state: @SETTLE@
+       controller does; ``ota1_dc`` and ``ota1_loop`` report the worse chopper state: integration settling
+       13.4, 20.9 and 11.8 ns and sampling 9.2, 18.1 and 8.0 ns at tt, ss_cold and ff_hot on
+       the extracted integrator (single ``signoff sim`` runs of 844e783's tree)
    * - 15
      - A budget of +-30% on OTA1's current cannot hold: a beta multiplier follows
        1/(mu R^2), and OTA1 drew 97 uA at ss_cold and 275 uA at ff_hot, which left
@@ -209,7 +214,11 @@ whole-circuit run at ss_cold added the last case. No limit of the specification 
        resistor string, the booster compares the cascode source with a replica level, and
        the output stacks are sized for the current at ff, 85 C.
      - ``make sweep-headroom`` (Vds - Vdsat of every stack at the corners and crossings)
-       and ``make sweep-crossings``: @HEADROOM@
+       and ``make sweep-crossings``: on 6628ebf the
+       worst stack keeps 75.9, 59.0 and 49.4 mV at tt, ss_cold and ff_hot, 55.7 to 62.4 mV
+       at ss_cold_bcs and ff_hot_wcs, and -15.1 and -2.6 mV at ff, 1.08 V, 85 C with bcs and
+       wcs passives (schematic OTA1, listed in ``signoff/pending``); OTA1's gain there is
+       52.1 and 54.6 dB on the extracted OTA1
    * - 16
      - The chopped noise estimate missed the swap noise (Cg carries its sampled voltage to
        the other summing node at every swap) and OTA2's flicker, which takes the weight
@@ -218,14 +227,16 @@ whole-circuit run at ss_cold added the last case. No limit of the specification 
      - Both terms are in the estimate, Cg is read from the netlist, and ch is bit 1 of the
        count, which halves the swap noise against bit 0.
      - pytest cases for the chopped spectrum, the swap term and the second-stage weight;
-       the ``noise`` bench prints both bits: @SWAP@
+       the ``noise`` bench prints both bits: 12.5 and 8.9 uV at
+       bits 0 and 1 at tt, 14.0 and 9.9 uV at ff_hot (single runs of 844e783's tree)
    * - 17
      - The ideal x1 peak of 0.244 V assumed k1 = 1/8; the drawn array gives k1 = 0.1346
        and 0.263 V.
      - minor
      - The model carries the drawn k1, OTA1's offset entering as c[n] e, the swap charge
        2 e Cg and the square wave on x1.
-     - ``int1_swing`` (model): @SWING@
+     - ``int1_swing`` (model): 0.262, 0.261 and 0.265 V at tt, ss_cold
+       and ff_hot (single ``model`` runs of 844e783's tree)
    * - 18
      - At ss, -20 C, 1.08 V the reset left x1 and x2 at millivolts at each release, so the
        fast-mode codes there differed from the model's (1006 and -1034 against +-1014).
@@ -233,8 +244,11 @@ whole-circuit run at ss_cold added the last case. No limit of the specification 
      - The DAC is held off while the integrators are in reset, so no charge reaches a
        summing node while the mid-rail output shorts, 7.4 kOhm at ss_cold, clear the
        integrators (design notes, "Reset residue at ss_cold").
-     - ``int_reset`` at every corner (project rows at 0.5 mV and 0.1 mV); fast-mode codes
-       of the transistors and the model side by side in the datasheet: @RESET@
+     - ``int_reset`` at every corner (project rows at 0.5 mV and 0.1 mV): at most 0.0076 mV
+       on x1 and 0.0004 mV on x2 at release, and 0.0067 mV between releases, at ss_cold
+       (single runs of 844e783's tree). Fast-mode codes at +-0.3 V: the model gives 1014
+       and -1014 at every corner; the transistors give the same at tt (``adc_fast`` on
+       9d1e3dd's tree) and 1026 and -1014 at ss_cold (6628ebf), so ss_cold still differs
 
 The loop as built was also traced against the difference equations (signs, delays, and
 which x1 the second integrator samples), and the decoder D = y2 + 1.4 y1 and the ideal
@@ -272,13 +286,12 @@ over-range and ramp runs used reltol 1e-3, before the whole-circuit decks moved 
        ``adc_fast`` at tt in the CI run (Dcal = 0, 0.39 mV). A DC start with the
        controller's bridges does not converge, so the 0.2 us power-up is the reference.
      - holds
-   * - ``make -j2 sweep-crossings``
+   * - ``make -k -j2 sweep-crossings``
      - Every block bench at ss_cold_lv (ss, 1.08 V, -20 C, wcs), ff_hot_lv (ff, 1.08 V,
-       85 C, bcs), ss_cold_bcs and ff_hot_wcs, with the drawn integrator extracted. All
-       rows met except OTA1 gain at ff_hot_lv, 44.2 dB (limit 50), and first-integrator
-       settling at ss_cold_lv, 26.96 ns (as ss_cold). OTA1 gain 55.0 to 56.8 dB elsewhere,
-       settling 13.6 to 20.7 ns, phase margins 87.6 deg or more, comparator, phases and
-       bias start-up without error.
-     - OTA1 gain at ff_hot_lv and the settling are in ``signoff/pending``. With the bias
-       cell drawn and R1 at 15.5 um the gain there is 33.6 dB (a single ``ota1_dc`` run,
-       doc/design_notes.rst); the crossing sweep was not rerun as a whole.
+       85 C, bcs), ss_cold_bcs, ff_hot_wcs and ff_hot_lv_wcs, on 6628ebf with the drawn
+       integrator and bias extracted. Every row met except OTA2's summing-node common mode
+       at ff_hot_wcs, 63.3 mV (limit 50). OTA1 gain 52.1 to 63.8 dB, settling 9.1 to
+       21.1 ns, phase margins 68.2 deg or more, phase gap 1.04 ns or more, comparator,
+       chopper drive and bias start-up without error.
+     - The common-mode miss is the one that driving Cs2a's and Cs2b's idle plates removes
+       (design notes, "OTA2 summing-node common mode"); the sweep was not rerun after it.

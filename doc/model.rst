@@ -116,7 +116,8 @@ Known gaps
 ----------
 
 - The reset residue is not simulated, so a and b are zero. The DAC is held off in reset,
-  and ``int_reset`` gives at most @RESET@ at release at every corner, which moves no code.
+  and ``int_reset`` gives at most 0.0076 mV on x1 at release at every corner (single runs of
+  844e783's tree), which moves no code.
 - The offset Vos1 is the nominal OTA's, which is a few microvolts, so the chopping terms
   are small in the model bench. Mismatch enters only the whole-circuit samples.
 - The settling of OTA1 in PHI1, when Cs2a samples x1 and the chopper swaps, is not
