@@ -78,10 +78,10 @@ clear both integrators at every corner.
 
 ## Layout
 
-The first integrator (integ1) and the bias generator are drawn in Magic from the kit's
-device generators by short scripts, `layout/ota1.tcl`, `layout/sw1.tcl`,
-`layout/integ1.tcl` and `layout/bias.tcl`, which place and wire every device by explicit
-coordinates, with the drawing procedures they share in `layout/draw.tcl`. `make layout`
+Every analog cell is drawn in Magic from the kit's device generators by a short script
+under `layout/` (ota1, sw1, integ1, ota2, sw2, integ2, cmp, phases and bias), which
+places and wires every device by explicit coordinates, with the drawing procedures they
+share in `layout/draw.tcl`, `layout/devices.tcl` and `layout/switches.tcl`. `make layout`
 builds them into `build/layout/`, and `layout/rppd_marks.py` adds the EXTBlock layer that
 Magic leaves off the rppd resistors. The switches sit at the left, the capacitor array in
 the middle and OTA1 at the right, so the input enters at the left edge and x1 leaves
@@ -94,6 +94,12 @@ under OTA1.
 | bias | 81.0 x 124.5 um (10,084 um2) | MN1/MN2 interdigitated with dummies (D MN2 MN2 MN1 MN2 MN2 D), MP1/MP2 as four units each (ABBAABBA) with MP10 split about their centre, the string RA/RM/RB in three tiers with a common centroid, the vcmo divider R5/R6 interleaved segment by segment, the six cap_cmim over the resistors |
 | sw1 | 170.0 x 81.0 um | Switch halves mirrored about the axis, the two 150 um rppd divider resistors along the bottom |
 | array | 36 units of 125 fF in a 6 x 6 common-centroid core inside a ring of 28 dummy units | Cs1 in the centre square on the diagonals, the Ci1 halves mirrored about the centre line, top plates on TopMetal1 fingers and bottom plates on Metal4 under them |
+| integ2 | 248.6 x 91.3 um (22,697 um2) | sw2, the Cs2a/Cs2b/Ci2 array and OTA2 in the order of integ1 |
+| ota2 | 46.0 x 47.2 um (2,171 um2) | OTA1's halves without choppers, input pair in one diffusion (D AA BB BB AA D) |
+| sw2 | 80.0 x 81.0 um (6,480 um2) | Switch halves mirrored about the axis, drawn with sw1's procedures |
+| Cs2 array | 76 units in 16 columns inside a dummy ring | One capacitor side a column, ordered Ap An Cp Cn Cn Cp Cp Bp Bn Cn Cn Cp Cn Cp An Ap, so the halves of each capacitor share a centroid along the row |
+| cmp | 28.6 x 17.6 um (503 um2) | Input pair A B B A with the tail split outside it, StrongARM and latch halves mirrored, inputs under a grounded Metal3 shield. About +1.2 mV of offset from the unequal wiring of the pair's drains (see below) |
+| phases | 85.0 x 29.9 um (2,542 um2) | One NMOS and one PMOS row joined across the gap, 24 tracks under the NMOS row, switch phases at the left edge, ch and chb on adjacent tracks of one length |
 
 The n-side wiring of the array is the p-side wiring turned by 180 degrees, so every
 track has a twin of the same length and layer. `doc/integ1_layout.png` is made from the
