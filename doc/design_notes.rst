@@ -425,3 +425,13 @@ Shorter bridge delays and slower output edges changed nothing (293 and 290). Wit
 codes, but the tt run stopped with a time step too small at 1.25 us, so the option was
 not adopted.
 
+
+Time step at ff_hot in fast mode
+--------------------------------
+
+With the second integrator's idle plates driven and the wire estimates gone from the
+schematics of OTA2, sw2, the comparator and the phase generator, ``adc_fast`` at ff_hot
+stopped at 7.0 us with a time step too small (the clean-clone CI run of e780a57). The
+same deck ran through with reltol 3e-4, with reltol 5e-4, and with reltol 1e-3 and an
+abstol of 10 pA in place of 1 pA. The last gave 0, 1014 and -1014, the codes of the
+other corners, and the bench now runs with it.

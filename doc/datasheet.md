@@ -25,10 +25,21 @@ controller decodes the decisions. Three choices set it apart:
 After each reset the controller forces the first decision to +1, so the bitstream, and
 with it the behavioural model, does not depend on the comparator's offset at x2 = 0.
 
-The first integrator (OTA1, the Cs1/Ci1 array and its switches) and the bias generator
-are drawn in Magic and are simulated from their capacitance-only extraction. The second
-integrator, the comparator and the phase generator are schematics with estimated wire
-loads. The controller is synthesisable SystemVerilog that runs inside ngspice through
+OTA1 is chopped at a quarter of the clock (bit 1 of the controller's cycle count), with
+an input chopper before the pair's gates and the output chopper at the OTA's fold nodes
+and CMFB sources, so nothing is in series with x1. Each conversion starts in the same
+chopper state, so OTA1's offset and flicker noise leave only a constant that the
+calibration removes. The cascode and booster levels come from replica stacks at OTA1's
+own current density. The DAC is held off while the integrators are in reset.
+
+The second integrator's idle input plates are driven, Cs2a's to vcmo in PHI2 and Cs2b's
+to the reference midpoint vcm in PHI1, so its summing nodes keep their common mode.
+
+Every analog cell is drawn in Magic. The first integrator (OTA1, the Cs1/Ci1 array and
+its switches) and the bias generator are simulated from their capacitance-only extraction
+in every bench. The second integrator, the comparator and the phase generator are drawn
+and checked in their own sign-off configurations, but the whole-circuit benches still
+simulate them as schematics without wire loads. The controller is synthesisable SystemVerilog that runs inside ngspice through
 d_cosim and goes through the kit's OpenROAD flow.
 
 ![First integrator layout](integ1_layout.png)
@@ -44,7 +55,7 @@ d_cosim and goes through the kit's OpenROAD flow.
 | rst_n | in | Asynchronous reset of the controller, released synchronously |
 | fast | in | 1 selects 32 integration cycles |
 | code[11:0] | out | Calibrated code, two's complement |
-| valid | out | High for one cycle when a new calibrated code is out |
+| valid | out | High for one cycle when a new calibrated code is out, 13 cycles after its conversion ends |
 
 ## Operating conditions
 
@@ -87,11 +98,13 @@ conversion later.
 
 ### Timing of valid and code
 
-code[11:0] and valid change on the controller clock edge at the end of a conversion's
-last cycle. valid is high for exactly one cycle, and code holds its value until the next
-valid. valid stays low until a calibrated code exists, so the first valid comes two
-conversions after the wait on `ready`: 2 us + 2 x 16.25 us in normal mode, or
-2 us + 2 x 2.25 us in fast mode.
+The controller scales each conversion's value by a restoring division, a bit a cycle,
+over the next conversion's first 13 cycles. code[11:0] and valid therefore change on the
+controller clock edge 13 cycles (0.81 us) after a conversion's last cycle. valid is high
+for exactly one cycle, and code holds its value until the next valid. valid stays low
+until a calibrated code exists, so the first valid comes two conversions and 13 cycles
+after the wait on `ready`: 2 us + 2 x 16.25 us + 0.81 us in normal mode, or
+2 us + 2 x 2.25 us + 0.81 us in fast mode.
 
 ## Figures
 
@@ -149,15 +162,26 @@ Run: the CI run of .ci/run on a clean clone of 5d12387 (54.7 min, exit 0; incadc
 
 <!-- end of figures -->
 
-Rows that are not met:
+Rows that are not met, and figures to read with care:
 
-- Noise is an estimate, built from OTA .noise spectra and sampled kT/C, because ngspice
-  has no periodic noise analysis. Integrated from 1 Hz, the flicker noise of OTA1's
-  current sources gives 125 uV at tt and 137 uV at ff_hot, against 100 uV. Expect the
-  conversion noise to grow with the length of the record you take it over.
-- OTA1's gain at the fast, hot, low-supply crossing (ff, 1.08 V, 85 C) is 33.6 dB in a
-  single run outside the sign-off. The specification's corners do not include that
-  crossing, and its row is the project's own.
+- The drawn comparator has about +1.2 mV of offset from the unequal wiring of its input
+  pair, so it misses its own decision row at +-0.5 and +-1 mV. The whole-circuit runs
+  still hold the comparator, OTA2, sw2 and the phase generator as schematics, and the
+  second integrator as hand-written SPICE, so no whole-circuit figure includes their
+  layout yet.
+- Noise is an estimate, built from OTA .noise spectra (OTA1 with its choppers held in one
+  state, then modulated by the chopping sequence), the swap charge of the input chopper
+  and the sampled kT/C, because ngspice has no periodic noise analysis.
+- At ss_cold the transistors give 1026 at +0.3 V in fast mode where the model gives 1014,
+  0.66 mV from the nearest transition. The residual offsets that the model now takes
+  from its integrator-state bench do not move that code. With the transistors' own
+  decisions forced into the model, x2 drifts apart by about -0.5 mV a cycle at +0.3 V
+  and +0.14 mV a cycle at -0.3 V, which points at an effective r about 0.8% above the
+  capacitor ratio that the model uses. The agreement row is at tt, where both give 0
+  and +-1014.
+- OTA1's headroom misses the plan's 50 mV over Vdsat at ff, 1.08 V, 85 C (the PMOS
+  cascode keeps -15 mV there, 49.4 mV at ff_hot), while the gain there is 52.1 dB. That
+  crossing is outside the specification's corners.
 
 ## Curves
 
@@ -176,10 +200,11 @@ The curves are drawn by `doc/plots.py` from the same run's folders.
 ## What was not run
 
 - No periodic steady-state or transient noise simulation. The noise rows are estimates.
-- Mismatch only in the two fixed-seed samples of the fast-mode zero code at tt.
+- Mismatch only in the two fixed-seed samples of the fast-mode rows at tt.
 - Normal-mode conversions of the whole circuit only at tt. DNL, INL and levels come from
   the model at each corner.
 - No resistance extraction, and no layout of the second integrator, comparator, phase
   generator or controller.
-- The crossing corners were run once, outside the sign-off, and not again after the bias
-  cell was drawn (one OTA1 gain run excepted).
+- The crossing corners (slow and cold, fast and hot at 1.08 V, each with both passive
+  extremes) ran the block benches once, outside the sign-off, on the drawn integrator and
+  bias cell (`make sweep-crossings`); the whole circuit was not run there.
