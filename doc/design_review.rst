@@ -249,6 +249,12 @@ whole-circuit run at ss_cold added the last case. No limit of the specification 
        (single runs of 844e783's tree). Fast-mode codes at +-0.3 V: the model gives 1014
        and -1014 at every corner; the transistors give the same at tt (``adc_fast`` on
        9d1e3dd's tree) and 1026 and -1014 at ss_cold (6628ebf), so ss_cold still differs
+   * - 19
+     - The drawn Cs2 array couples Cs2a's and Cs2b's OTA-side plates to Cs2b's input
+       plates, adding to Cs2b, so r exceeds 2.4 and fast-mode codes leave the model's.
+     - serious
+     - Open; whole-circuit runs keep the hand-written second integrator.
+     - ``core_extracted`` in ``signoff/pending``
 
 The loop as built was also traced against the difference equations (signs, delays, and
 which x1 the second integrator samples), and the decoder D = y2 + 1.4 y1 and the ideal

@@ -30,9 +30,15 @@ units of the differential reference,
     x1[n+1] = x1[n] + k1 (u - v[n])
     x2[n+1] = x2[n] + k2 x1[n] - r k1 k2 v[n]
 
-with k1 = Cs1/Ci1 = 1/8, k2 = Cs2a/Ci2 = 0.4 and r = 2.4. The input and the reference share
-Cs1, and r is set by counts of unit capacitors (125 fF in the first integrator, 20 fF in
-the second), so the loop and the decoder share one r. The controller decodes
+with k1 = Cs1/Ci1 = 1/8, k2 = Cs2a/Ci2 = 0.4 and r = Cs2b Ci1 / (Cs1 Cs2a) = 2.4. The input
+and the reference share Cs1, and r is set by counts of unit capacitors (125 fF in the first
+integrator, 20 fF in the second). In the hand-written second integrator that the
+whole-circuit runs use, Cs2b is scaled for the wiring of the drawn first integrator, so
+the loop and the decoder share r = 2.4. The drawn second integrator's wiring couples the
+OTA-side plates of Cs2a and Cs2b to Cs2b's input plates, which in PHI2 carries DAC charge
+into the summing nodes as Cs2b does, so it adds to Cs2b: with that layout r is above 2.4,
+and the offset before calibration and the fast-mode codes at +-0.3 V move and no longer
+agree with the model. The controller decodes
 D = y2 + 1.4 y1 with two accumulators (y1 = sum v[j], y2 = sum (N - j) v[j]) and gives
 code = round((D - Dcal) 2048 / (N (N - 1) / 2)), where Dcal comes from a conversion with
 the reference midpoint on Cs1's input plates in place of the input. With bottom-plate
@@ -114,9 +120,10 @@ gain and clipping from each OTA's DC transfer, linear and slewing settling, comp
 offset and polarity, OTA1's chopping with its swap charge, and seeded kT/C and OTA noise
 (equations in `doc/model.rst`). Its
 parameters come from block benches that the command bench `model` runs at each corner
-through signoff's header and netlist, so the drawn cells are simulated extracted, and
-from the capacitors of that netlist. The bench sweeps normal mode over +-0.45 V in steps
-of 0.05 LSB and takes DNL and INL from code density (`measure/linearity.py`).
+through signoff's header and netlist, so the first integrator and the bias cell are
+simulated extracted, and from the capacitors of that netlist. The bench sweeps normal
+mode over +-0.45 V in steps of 0.05 LSB and takes DNL and INL from code density
+(`measure/linearity.py`).
 
 The bench `noise` estimates the input-referred noise of a conversion at 85 C, because
 ngspice has no periodic noise analysis (`measure/noise.py`). OTA1's summing-node .noise
@@ -143,60 +150,82 @@ The datasheet is `doc/datasheet.md`.
 
 ## Results
 
-The figures below are from the CI run of `.ci/run` on a clean clone of 5d12387 (54.7 min
-on eight cores, exit 0). `doc/datasheet.md` lists every row at every corner. The first integrator (OTA1,
-its switches and the Cs1/Ci1 array) and the bias cell are simulated from their
-capacitance-only extraction in every bench that holds them. The second integrator, the
-comparator and the phases are schematics with estimated wire loads, and the controller
-runs in d_cosim. DNL, INL, levels, swing and noise come from the behavioural model and
-its block benches. The full table is left in `build/signoff/incadc/spec/table.md`.
+The figures below are from the CI run of `.ci/run` on a clean clone of 1d78d25 (52.6 min
+on eight cores, 231 CPU min, exit 0; incadc, integ1, integ2 and phases SIGNOFF PASS, cmp
+SIGNOFF OPEN). `doc/datasheet.md` lists every row at every corner. The first integrator
+(OTA1, its switches and the Cs1/Ci1 array) and the bias cell are simulated from their
+capacitance-only extraction in every bench that holds them. OTA2, sw2, the comparator and
+the phases are schematics without wire loads, the second integrator is hand-written
+SPICE, and the controller runs in d_cosim. DNL, INL, levels, swing and noise come from
+the behavioural model and its block benches. The full table is left in
+`build/signoff/incadc/spec/table.md`.
 
 | Row | Specification | Worst | Where |
 |---|---|---|---|
-| OTA1 DC gain over +-0.3 V output, extracted OTA1 and bias | >= 50 dB | 51.96 dB | ff_hot |
-| First integrator settling, sampling phase | <= 25 ns | 23.11 ns | ss_cold |
-| First integrator settling, integration phase | <= 25 ns | 24.41 ns | ss_cold |
-| OTA1 differential / common-mode phase margin | >= 60 / 45 deg | 88.7 / 92.1 deg | ff_hot / tt |
-| OTA2 differential / common-mode phase margin | >= 60 / 45 deg | 92.7 / 91.4 deg | ss_cold / ff_hot |
+| OTA1 DC gain over +-0.3 V output, extracted OTA1 and bias | >= 50 dB | 57.07 dB | ff_hot |
+| First integrator settling, sampling phase | <= 25 ns | 18.07 ns | ss_cold |
+| First integrator settling, integration phase | <= 25 ns | 20.91 ns | ss_cold |
+| OTA1 differential / common-mode phase margin | >= 60 / 45 deg | 71.8 / 91.8 deg | ss_cold / tt |
+| OTA2 differential / common-mode phase margin | >= 60 / 45 deg | 88.9 / 92.2 deg | ff_hot |
 | Bias start-up after 1 us and 100 us ramps | <= 5 us | 0 us | every corner |
 | Fast mode, calibrated code at 0 V, and two mismatch samples | -1 to +1 | 0 | every corner |
-| Fast mode, code at +0.3 V less 1024 / at -0.3 V plus 1024 | -32 to +32 | -18 / -10 | ss_cold |
+| Fast mode, code at +0.3 V less 1024 / at -0.3 V plus 1024 | -32 to +32 | -10 / +10 | tt, ff_hot / every corner |
 | Normal mode, code at +0.3 V less 1024 | -12 to +12 | 0 | tt |
-| Analog power at 1.2 V, 16 MHz | <= 1.0 mW | 0.413 mW | tt |
-| DNL / INL over +-0.45 V, model | >= -0.9 / <= 2 LSB | -0.251 / 0.349 LSB | ff_hot / tt |
-| Distinct levels across +-VREF, model | >= 8192 | 34,664 | tt |
-| First-integrator peak output, model | <= 0.3 V | 0.264 V | ff_hot |
-| Input-referred noise at 85 C, estimate | <= 100 uV | 137 uV, missed | ff_hot |
+| Analog power at 1.2 V, 16 MHz | <= 1.0 mW | 0.571 mW | tt |
+| DNL / INL over +-0.45 V, model | >= -0.9 / <= 2 LSB | -0.25 / 0.362 LSB | tt / ff_hot |
+| Distinct levels across +-VREF, model | >= 8192 | 34,694 | tt |
+| First-integrator peak output, model | <= 0.3 V | 0.2645 V | ff_hot |
+| Input-referred noise at 85 C, estimate | <= 100 uV | 33.5 uV | ff_hot |
 | Model against transistors, fast mode at tt | <= 1 code | 0 | tt |
+| Integrator outputs at reset release, x1 / x2 | <= 0.5 mV | 0.0076 / 0.0004 mV | ss_cold |
+| Summing-node common mode against vcmi, OTA1 / OTA2 | <= 50 mV | 27.1 / 24.3 mV | ss_cold / ff_hot |
 | Controller testbench failures, unknown outputs after reset (Icarus) | 0, 0 | 0, 0 | |
-| Controller route violations, setup / hold slack at slow and fast | 0, >= 0 ns | 0, 0.682 / 0.091 ns | slow / fast |
+| Controller route violations, setup / hold slack at slow and fast | 0, >= 0 ns | 0, 0.790 / 0.094 ns | slow / fast |
 
-The noise estimate misses its row at tt (125 uV) and ff_hot. Almost all of it is flicker
-noise of OTA1's current sources, which the decimator passes below about fclk/N; the
-three sizings tried are in `doc/design_notes.rst`, and the row stands in
-`signoff/pending`. The Cs1 tracks of the drawn array add about 10% to Cs1 (k1 = 0.1346),
-so Cs2b is scaled to keep r at the decoder's 2.4, which holds +-0.3 V in mid-bin in fast
-mode. In `signoff/integ1.toml` DRC and LVS pass for integ1, ota1, sw1 and bias, OTA1's
-gain row is met on the extracted OTA1 and bias, and the planted layout fault is caught.
+The fast-mode codes at +-0.3 V are 1014 and -1014 at tt and ff_hot, and 1026 and -1014 at
+ss_cold, where the model gives 1014 and -1014 (`doc/datasheet.md`, figures to read with
+care). The Cs1 tracks of the drawn array add about 10% to Cs1 (k1 = 0.1346), so in the
+hand-written second integrator Cs2b is scaled to keep r at the decoder's 2.4, and at tt
+the transistors and the model give the same fast-mode codes. That holds for the
+hand-written second integrator only: the drawn one's wiring adds to Cs2b, so with its
+layout r is above 2.4 and the offset before calibration and the fast-mode codes at
++-0.3 V move away from the model's. The model's capacitor reader (`model/netlist.py`)
+books a coupling from one capacitor's OTA-side plate to another capacitor's input plate
+as parasitic to ground, so it would not see that share of Cs2b either.
+
+In the drawn cells' own configurations of the same run, DRC, LVS and extraction pass for
+every cell. `signoff/integ1.toml` meets OTA1's gain on the extracted OTA1 and bias and
+catches its planted layout fault; `signoff/integ2.toml` gives OTA2 a differential phase
+margin of 88.96 deg or more extracted; `signoff/phases.toml` gives an extracted phase gap
+of 0.776 ns or more (limit 0.5 ns) and no gating error. `signoff/cmp.toml` is open: the
+extracted comparator's decision bench counts 6 errors at tt and ff_hot (4 wrong decisions
+and 2 edges that never settle, so signoff takes no value there) and 2 at ss_cold, and its
+row stands in `signoff/pending`.
 
 ## CPU time
 
 Each run uses one ngspice thread. The whole-circuit decks use a 1 ns step (R4 of
-`doc/design_review.rst`).
+`doc/design_review.rst`). The times are wall times of the run folders in the CI run above
+on a clean clone of 1d78d25, with every core busy, taken from the folders' file times.
 
 | Run | Time | Conditions |
 |---|---|---|
-| `adc_timing`, 24 cycles of the analog core, schematic | 47.5 s (73.1 s at a 0.1 ns step) | tt, reltol 1e-4 |
-| `adc_fast`, tt, extracted integrator and bias | 16 to 18 min | CI runs, every core busy |
-| `adc_normal`, tt, extracted integrator and bias | 39 to 49 min | CI runs, every core busy |
-| `agree` (its own `adc_fast` run and the model's block benches) | 17.5 to 21 min | CI runs |
-| `model`, `noise`, one corner each | 1.5 min | CI run |
-| `ctrl_flow`, synthesis to routed controller | 13.5 min on two cores | one run outside CI |
-| `.ci/run` on a clean clone of 5d12387 | 54.7 min, 228 CPU min | eight cores |
+| `adc_fast`, one corner or mismatch sample, extracted integrator and bias | 11.9 to 12.7 min | reltol 1e-3 |
+| `adc_normal`, tt, extracted integrator and bias | 33.5 min | reltol 1e-3 |
+| `agree` (its own `adc_fast` run and the model's block benches) | 18.7 min | tt |
+| `model`, one corner | 7.7 to 8.1 min | block benches and the model |
+| `noise`, one corner | 2.6 to 2.7 min | 85 C |
+| `int1_settle`, `int2_cm`, `int_reset`, one corner each | 4.7 to 4.9, 5.3 to 5.4, 3.7 to 3.9 min | |
+| `ctrl_flow`, synthesis to routed controller | 5.7 min | the kit's OpenROAD flow |
+| incadc's planted faults, four | 14.0 min | |
+| `.ci/run` on a clean clone of 1d78d25 | 52.6 min, 231 CPU min | eight cores |
 
-`.ci/run` misses its 30 min aim: `adc_normal` alone takes 39 to 49 min with the extracted
-bias cell and every core loaded, while the whole CI run before the bias was drawn took
-28.5 min. It stays within the 120 min limit.
+`.ci/run` misses its aims of 30 min on eight cores and 150 CPU min: `adc_normal` alone
+takes 33.5 min, and the fast-mode runs, `agree` and the planted faults run beside it. It
+stays within the 120 min limit on eight cores, but 231 CPU min on two cores would take at
+least 116 min. The time of 24 cycles of the analog core
+alone is a make target outside CI (`make sweep-timing`, recorded in
+`doc/design_review.rst`).
 
 ## Running it
 

@@ -15,9 +15,13 @@ controller decodes the decisions. Three choices set it apart:
 - The input and the 1-bit reference are sampled on the same capacitor Cs1 with
   bottom-plate switches, so the first-order coefficient is exact and set by the reference
   alone.
-- The second-order weight r = Cs2b Ci1 / (Cs1 Cs2a) is fixed by capacitor sizes and is the
-  same r that the decoder uses (D = y2 + 1.4 y1). In the drawn first integrator the Cs1
-  wiring adds about 10% to Cs1, so Cs2b is scaled to keep r at 2.4 as built.
+- The second-order weight r = Cs2b Ci1 / (Cs1 Cs2a) is fixed by capacitor sizes, and the
+  decoder uses r = 2.4 (D = y2 + 1.4 y1). In the drawn first integrator the Cs1 wiring
+  adds about 10% to Cs1, so in the hand-written second integrator that the whole-circuit
+  runs use, Cs2b is scaled to keep r at 2.4. The drawn second integrator's wiring couples
+  the OTA-side plates of Cs2a and Cs2b to Cs2b's input plates and so adds to Cs2b: with
+  that layout r is above 2.4, and the offset before calibration and the fast-mode codes
+  at +-0.3 V move and no longer agree with the behavioural model.
 - A calibration conversion after start-up places the reference midpoint on Cs1's input
   plates in place of the input. Its result holds every offset behind those plates and is
   subtracted from every later code.
@@ -96,6 +100,10 @@ give full scale of that sign.
 calibration conversion in the new mode, so the first code after a change comes one
 conversion later.
 
+The stored value Dcal holds at the supply and temperature where it was taken, and a zero
+input can leave the +-1 code window once either moves, so recalibrate (pulse rst_n) after
+a change of supply or temperature.
+
 ### Timing of valid and code
 
 The controller scales each conversion's value by a restoring division, a bit a cycle,
@@ -118,47 +126,54 @@ given where a row has several runs at one corner (supply ramps, mismatch samples
 
 <!-- figures: written by doc/figures.py from the sign-off run's values.csv -->
 
-Run: the CI run of .ci/run on a clean clone of 5d12387 (54.7 min, exit 0; incadc SIGNOFF OPEN with only the noise row failing, integ1 SIGNOFF PASS).
+Run: the CI run of .ci/run on a clean clone of 1d78d25 (52.6 min on eight cores, 231 CPU min, exit 0; incadc, integ1, integ2 and phases SIGNOFF PASS, cmp SIGNOFF OPEN with its decision row in signoff/pending).
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| First-integrator OTA DC gain, lowest over +-0.3 V differential output | >= 50 | dB | 54.97 | 55.16 | 51.96 | extracted |
-| First integrator settling to 0.1% of its largest step, sampling phase | <= 25 | ns | 13.95 | 23.11 | 12.33 | schematic |
-| First integrator settling to 0.1% of its largest step, integration phase | <= 25 | ns | 19.36 | 24.41 | 15.97 | schematic |
-| First integrator differential loop phase margin | >= 60 | deg | 90.01 | 88.85 | 88.66 | extracted |
-| First integrator common-mode loop phase margin | >= 45 | deg | 92.06 | 92.7 | 92.15 | extracted |
-| Second integrator differential loop phase margin | >= 60 | deg | 93.59 | 92.71 | 93.04 | schematic |
-| Second integrator common-mode loop phase margin | >= 45 | deg | 91.83 | 93.44 | 91.41 | schematic |
+| First-integrator OTA DC gain, lowest over +-0.3 V differential output | >= 50 | dB | 61.21 | 63.82 | 57.07 | extracted |
+| First integrator settling to 0.1% of its largest step, sampling phase | <= 25 | ns | 9.237 | 18.07 | 7.979 | schematic |
+| First integrator settling to 0.1% of its largest step, integration phase | <= 25 | ns | 13.43 | 20.91 | 11.82 | schematic |
+| First integrator differential loop phase margin | >= 60 | deg | 73.46 | 71.79 | 74.01 | extracted |
+| First integrator common-mode loop phase margin | >= 45 | deg | 91.82 | 92.59 | 92.21 | extracted |
+| Second integrator differential loop phase margin | >= 60 | deg | 90.36 | 88.99 | 88.91 | schematic |
+| Second integrator common-mode loop phase margin | >= 45 | deg | 92.52 | 95.71 | 92.22 | schematic |
 | Beta-multiplier reference current within 10% of final value after the supply ramp | <= 5 | us | 0 | 0 | 0 | extracted |
 | Fast mode, after calibration, code for zero input | -1 to 1 | codes | 0 | 0 | 0 | schematic |
 | Fast mode, after calibration, code for zero input, fixed-seed mismatch samples at typical | -1 to 1 | codes | 0 | - | - | schematic |
-| Fast mode, calibrated code for +0.3 V less the ideal code 1024 | -32 to 32 | codes | -10 | -18 | -10 | schematic |
-| Fast mode, calibrated code for -0.3 V less the ideal code -1024 | -32 to 32 | codes | 10 | -10 | 10 | schematic |
+| Fast mode, calibrated code for +0.3 V less the ideal code 1024 | -32 to 32 | codes | -10 | 2 | -10 | schematic |
+| Fast mode, calibrated code for -0.3 V less the ideal code -1024 | -32 to 32 | codes | 10 | 10 | 10 | schematic |
 | Fast mode offset before calibration, reported and not binding (stretch) | reported | codes | 0 | 0 | 0 | schematic |
 | Normal mode, calibrated code for +0.3 V less the ideal code 1024 | -12 to 12 | codes | 0 | - | - | schematic |
-| Analog power without the controller, typical, 1.2 V, 16 MHz | <= 1.0 | mW | 0.4133 | - | - | schematic |
-| DNL over +-0.45 V, lowest, model | >= -0.9 | LSB | -0.201 | -0.201 | -0.251 | model |
-| INL magnitude over +-0.45 V, model | <= 2 | LSB | 0.349 | 0.309 | 0.3 | model |
-| INL magnitude over +-0.45 V, model, stretch (stretch) | <= 1 | LSB | 0.349 | 0.309 | 0.3 | model |
-| Distinct output levels across +-VREF at 256 cycles, model | >= 8192 | levels | 3.466e+04 | 3.468e+04 | 3.476e+04 | model |
-| First integrator peak differential output over +-0.45 V input, model | <= 0.3 | V | 0.2619 | 0.2603 | 0.2637 | model |
-| Input-referred noise per conversion at 85 C, estimate from .noise and sampled kT/C | <= 100 | uV | 124.9 | 94.89 | 137.2 | model |
-| Input-referred noise per conversion at 85 C, stretch (stretch) | <= 60 | uV | 124.9 | 94.89 | 137.2 | model |
+| Analog power without the controller, typical, 1.2 V, 16 MHz | <= 1.0 | mW | 0.5711 | - | - | schematic |
+| DNL over +-0.45 V, lowest, model | >= -0.9 | LSB | -0.25 | -0.2 | -0.2 | model |
+| INL magnitude over +-0.45 V, model | <= 2 | LSB | 0.29 | 0.328 | 0.362 | model |
+| INL magnitude over +-0.45 V, model, stretch (stretch) | <= 1 | LSB | 0.29 | 0.328 | 0.362 | model |
+| Distinct output levels across +-VREF at 256 cycles, model | >= 8192 | levels | 3.469e+04 | 3.47e+04 | 3.472e+04 | model |
+| First integrator peak differential output over +-0.45 V input, model | <= 0.3 | V | 0.2621 | 0.2606 | 0.2645 | model |
+| Input-referred noise per conversion at 85 C, estimate from .noise and sampled kT/C | <= 100 | uV | 32.1 | 30.86 | 33.52 | model |
+| Input-referred noise per conversion at 85 C, stretch (stretch) | <= 60 | uV | 32.1 | 30.86 | 33.52 | model |
 | Fast mode, model against transistors at -0.3, 0 and +0.3 V | <= 1 | codes | 0 | - | - | schematic |
 | Controller self-checking testbench against the model | <= 0 | failures | 0 | - | - | logic |
 | Controller outputs unknown after reset, Icarus | <= 0 | outputs | 0 | - | - | logic |
 | Controller routed with the kit's OpenROAD flow | <= 0 | violations | 0 | - | - | logic |
-| Controller setup slack, slow corner, 5% derate | >= 0 | ns | 0.682 | - | - | logic |
-| Controller hold slack, slow corner, 5% derate | >= 0 | ns | 0.361 | - | - | logic |
-| Controller setup slack, fast corner, 5% derate | >= 0 | ns | 1.379 | - | - | logic |
-| Controller hold slack, fast corner, 5% derate | >= 0 | ns | 0.091 | - | - | logic |
+| Controller setup slack, slow corner, 5% derate | >= 0 | ns | 0.79 | - | - | logic |
+| Controller hold slack, slow corner, 5% derate | >= 0 | ns | 0.377 | - | - | logic |
+| Controller setup slack, fast corner, 5% derate | >= 0 | ns | 1.432 | - | - | logic |
+| Controller hold slack, fast corner, 5% derate | >= 0 | ns | 0.094 | - | - | logic |
+| Fast mode, calibrated code for +0.3 V, model (reported) (stretch) | reported | codes | 1014 | 1014 | 1014 | model |
+| Fast mode, calibrated code for -0.3 V, model (reported) (stretch) | reported | codes | -1014 | -1014 | -1014 | model |
 | Input sampling time constant, 1 kOhm source, input switch and Cs1 | <= 2.5 | ns | 0.483 | 1.267 | 0.3908 | schematic |
 | Comparator decisions at +-0.5 and +-1 mV and under the forced set | <= 0 | errors | 0 | 0 | 0 | schematic |
 | Phase generator gating of the DAC and calibration phases | <= 0 | errors | 0 | 0 | 0 | schematic |
-| Smallest gap between the delayed phase of one clock and the other clock | >= 0.5 | ns | 1.251 | 1.037 | 1.337 | schematic |
-| OTA2 summing-node common mode against vcmi, largest over 64 running cycles | <= 50 | mV | 35.98 | 18.16 | 39.35 | schematic |
-| OTA1 summing-node common mode against vcmi, largest over 64 running cycles | <= 50 | mV | 5.414 | 20.26 | 21.3 | schematic |
-| First-integrator OTA DC gain on the extracted layout, lowest over +-0.3 V differential output | >= 50 | dB | 54.97 | 55.16 | 51.96 | extracted |
+| Smallest gap between the delayed phase of one clock and the other clock | >= 0.5 | ns | 1.256 | 1.045 | 1.341 | schematic |
+| Chopper drive: ch follows chi and chb is its complement, each within 1 ns of chi, at most 0.1 ns apart, with edges of at most 0.5 ns | <= 0 | errors | 0 | 0 | 0 | schematic |
+| First integrator output at reset release, largest of three releases | <= 0.5 | mV | 0.0002636 | 0.007556 | 0.0001076 | schematic |
+| Second integrator output at reset release, largest of three releases | <= 0.5 | mV | 3.622e-09 | 0.0004409 | 3.466e-09 | schematic |
+| First integrator output at release after a reset from +-0.24 V, against a reset from zero | <= 0.1 | mV | 3.517e-05 | 0.006708 | 2.26e-06 | schematic |
+| Second integrator output at release after a reset from +-0.2 V, against a reset from zero | <= 0.1 | mV | 6.783e-09 | 0.0003541 | 7.874e-10 | schematic |
+| OTA2 summing-node common mode against vcmi, largest over 64 running cycles | <= 50 | mV | 12.36 | 14.65 | 24.34 | schematic |
+| OTA1 summing-node common mode against vcmi, largest over 64 running cycles | <= 50 | mV | 23.38 | 27.06 | 22.75 | schematic |
+| First-integrator OTA DC gain on the extracted layout, lowest over +-0.3 V differential output | >= 50 | dB | 61.21 | 63.82 | 57.07 | extracted |
 
 <!-- end of figures -->
 
@@ -173,8 +188,8 @@ Rows that are not met, and figures to read with care:
   state, then modulated by the chopping sequence), the swap charge of the input chopper
   and the sampled kT/C, because ngspice has no periodic noise analysis.
 - At ss_cold the transistors give 1026 at +0.3 V in fast mode where the model gives 1014,
-  0.66 mV from the nearest transition. The residual offsets that the model now takes
-  from its integrator-state bench do not move that code. With the transistors' own
+  0.746 mV from the nearest transition (both from the run named above). The residual
+  offsets that the model takes from its integrator-state bench do not move that code. With the transistors' own
   decisions forced into the model, x2 drifts apart by about -0.5 mV a cycle at +0.3 V
   and +0.14 mV a cycle at -0.3 V, which points at an effective r about 0.8% above the
   capacitor ratio that the model uses. The agreement row is at tt, where both give 0
@@ -203,8 +218,10 @@ The curves are drawn by `doc/plots.py` from the same run's folders.
 - Mismatch only in the two fixed-seed samples of the fast-mode rows at tt.
 - Normal-mode conversions of the whole circuit only at tt. DNL, INL and levels come from
   the model at each corner.
-- No resistance extraction, and no layout of the second integrator, comparator, phase
-  generator or controller.
+- No resistance extraction. The second integrator, comparator and phase generator are
+  drawn and extracted in their own sign-off configurations only: no whole-circuit run
+  holds their extraction. No layout of the whole macro: the drawn cells and the
+  controller's routed block are not assembled.
 - The crossing corners (slow and cold, fast and hot at 1.08 V, each with both passive
   extremes) ran the block benches once, outside the sign-off, on the drawn integrator and
   bias cell (`make sweep-crossings`); the whole circuit was not run there.
