@@ -107,8 +107,9 @@ under OTA1.
 | cmp | 28.6 x 17.6 um (503 um2) | Input pair A B B A with the tail split outside it, StrongARM and latch halves mirrored, inputs under a grounded Metal3 shield. About +1.2 mV of offset from the unequal wiring of the pair's drains (see below) |
 | phases | 85.0 x 29.9 um (2,542 um2) | One NMOS and one PMOS row joined across the gap, 24 tracks under the NMOS row, switch phases at the left edge, ch and chb on adjacent tracks of one length |
 
-The n-side wiring of the array is the p-side wiring turned by 180 degrees, so every
-track has a twin of the same length and layer. `doc/integ1_layout.png` is made from the
+The areas in brackets are signoff's layout figures in the CI run of 1d78d25 named under
+Results. The n-side wiring of the array is the p-side wiring turned by 180 degrees, so
+every track has a twin of the same length and layer. `doc/integ1_layout.png` is made from the
 GDS by `layout/plot.py` (`make doc/integ1_layout.png`).
 
 ![First integrator](doc/integ1_layout.png)
@@ -160,38 +161,35 @@ SPICE, and the controller runs in d_cosim. DNL, INL, levels, swing and noise com
 the behavioural model and its block benches. The full table is left in
 `build/signoff/incadc/spec/table.md`.
 
-| Row | Specification | Worst | Where |
-|---|---|---|---|
-| OTA1 DC gain over +-0.3 V output, extracted OTA1 and bias | >= 50 dB | 57.07 dB | ff_hot |
-| First integrator settling, sampling phase | <= 25 ns | 18.07 ns | ss_cold |
-| First integrator settling, integration phase | <= 25 ns | 20.91 ns | ss_cold |
-| OTA1 differential / common-mode phase margin | >= 60 / 45 deg | 71.8 / 91.8 deg | ss_cold / tt |
-| OTA2 differential / common-mode phase margin | >= 60 / 45 deg | 88.9 / 92.2 deg | ff_hot |
-| Bias start-up after 1 us and 100 us ramps | <= 5 us | 0 us | every corner |
-| Fast mode, calibrated code at 0 V, and two mismatch samples | -1 to +1 | 0 | every corner |
-| Fast mode, code at +0.3 V less 1024 / at -0.3 V plus 1024 | -32 to +32 | -10 / +10 | tt, ff_hot / every corner |
-| Normal mode, code at +0.3 V less 1024 | -12 to +12 | 0 | tt |
-| Analog power at 1.2 V, 16 MHz | <= 1.0 mW | 0.571 mW | tt |
-| DNL / INL over +-0.45 V, model | >= -0.9 / <= 2 LSB | -0.25 / 0.362 LSB | tt / ff_hot |
-| Distinct levels across +-VREF, model | >= 8192 | 34,694 | tt |
-| First-integrator peak output, model | <= 0.3 V | 0.2645 V | ff_hot |
-| Input-referred noise at 85 C, estimate | <= 100 uV | 33.5 uV | ff_hot |
-| Model against transistors, fast mode at tt | <= 1 code | 0 | tt |
-| Integrator outputs at reset release, x1 / x2 | <= 0.5 mV | 0.0076 / 0.0004 mV | ss_cold |
-| Summing-node common mode against vcmi, OTA1 / OTA2 | <= 50 mV | 27.1 / 24.3 mV | ss_cold / ff_hot |
-| Controller testbench failures, unknown outputs after reset (Icarus) | 0, 0 | 0, 0 | |
-| Controller route violations, setup / hold slack at slow and fast | 0, >= 0 ns | 0, 0.790 / 0.094 ns | slow / fast |
+| Row | Specification | Worst | Where | Source |
+|---|---|---|---|---|
+| OTA1 DC gain over +-0.3 V output, extracted OTA1 and bias | >= 50 dB | 57.07 dB | ff_hot | extracted |
+| First integrator settling, sampling phase | <= 25 ns | 18.07 ns | ss_cold | schematic |
+| First integrator settling, integration phase | <= 25 ns | 20.91 ns | ss_cold | schematic |
+| OTA1 differential / common-mode phase margin | >= 60 / 45 deg | 71.8 / 91.8 deg | ss_cold / tt | extracted |
+| OTA2 differential / common-mode phase margin | >= 60 / 45 deg | 88.9 / 92.2 deg | ff_hot | schematic |
+| Bias start-up after 1 us and 100 us ramps | <= 5 us | 0 us | every corner | extracted |
+| Fast mode, calibrated code at 0 V, and two mismatch samples | -1 to +1 | 0 | every corner | schematic |
+| Fast mode, code at +0.3 V less 1024 / at -0.3 V plus 1024 | -32 to +32 | -10 / +10 | tt, ff_hot / every corner | schematic |
+| Normal mode, code at +0.3 V less 1024 | -12 to +12 | 0 | tt | schematic |
+| Analog power at 1.2 V, 16 MHz | <= 1.0 mW | 0.571 mW | tt | schematic |
+| DNL / INL over +-0.45 V, model | >= -0.9 / <= 2 LSB | -0.25 / 0.362 LSB | tt / ff_hot | model |
+| Distinct levels across +-VREF, model | >= 8192 | 34,694 | tt | model |
+| First-integrator peak output, model | <= 0.3 V | 0.2645 V | ff_hot | model |
+| Input-referred noise at 85 C, estimate | <= 100 uV | 33.5 uV | ff_hot | model |
+| Model against transistors, fast mode at tt | <= 1 code | 0 | tt | model and schematic |
+| Integrator outputs at reset release, x1 / x2 | <= 0.5 mV | 0.0076 / 0.0004 mV | ss_cold | schematic |
+| Summing-node common mode against vcmi, OTA1 / OTA2 | <= 50 mV | 27.1 / 24.3 mV | ss_cold / ff_hot | schematic |
+| Controller testbench failures, unknown outputs after reset (Icarus) | 0, 0 | 0, 0 | | logic |
+| Controller route violations, setup / hold slack at slow and fast | 0, >= 0 ns | 0, 0.790 / 0.094 ns | slow / fast | logic |
 
 The fast-mode codes at +-0.3 V are 1014 and -1014 at tt and ff_hot, and 1026 and -1014 at
 ss_cold, where the model gives 1014 and -1014 (`doc/datasheet.md`, figures to read with
-care). The Cs1 tracks of the drawn array add about 10% to Cs1 (k1 = 0.1346), so in the
-hand-written second integrator Cs2b is scaled to keep r at the decoder's 2.4, and at tt
-the transistors and the model give the same fast-mode codes. That holds for the
-hand-written second integrator only: the drawn one's wiring adds to Cs2b, so with its
-layout r is above 2.4 and the offset before calibration and the fast-mode codes at
-+-0.3 V move away from the model's. The model's capacitor reader (`model/netlist.py`)
-books a coupling from one capacitor's OTA-side plate to another capacitor's input plate
-as parasitic to ground, so it would not see that share of Cs2b either.
+care). At tt the transistors and the model give the same fast-mode codes with the
+hand-written second integrator, whose Cs2b keeps r at 2.4 (see Design); the drawn one's
+wiring would move them. The model's capacitor reader (`model/netlist.py`) books a
+coupling from one capacitor's OTA-side plate to another capacitor's input plate as
+parasitic to ground, so it would not see that share of Cs2b either.
 
 In the drawn cells' own configurations of the same run, DRC, LVS and extraction pass for
 every cell. `signoff/integ1.toml` meets OTA1's gain on the extracted OTA1 and bias and
