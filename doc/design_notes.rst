@@ -435,3 +435,13 @@ stopped at 7.0 us with a time step too small (the clean-clone CI run of e780a57)
 same deck ran through with reltol 3e-4, with reltol 5e-4, and with reltol 1e-3 and an
 abstol of 10 pA in place of 1 pA. The last gave 0, 1014 and -1014, the codes of the
 other corners, and the bench now runs with it.
+
+Metal5 space under each Cs2b
+----------------------------
+
+Under each Cs2b column of the drawn second integrator, a dummy unit's Metal5 plate
+(4.8 um wide) faced the first trim unit's (4.94 um) 0.23 um apart over 4.8 um, below
+the 0.24 um that M5.e sets beside lines wider than 0.39 um over a run beyond 1 um.
+Neither signoff's DRC nor the kit's KLayout deck run through run_drc.py (deep mode,
+density rules left out) reported it. The row pitch of the array is now 5.12 um, which leaves 0.25 um; the cell's outline
+is unchanged.

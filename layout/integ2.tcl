@@ -23,7 +23,9 @@ proc via4_at {x y {half 0.5} {cut 0.3}} {
 # plates join on TopMetal1 and its bottom plates on Metal5; every column drops its
 # top plate above the array and its bottom plate below it, one drop a column.
 set pitch_x 5.3
-set pitch_y 5.1
+# Rows 5.12 um apart: a unit's Metal5 plate (4.8 um) and a trim unit's (4.94 um) face
+# each other over 4.8 um under each Cs2b, which M5.e holds 0.24 um apart; 0.25 here
+set pitch_y 5.12
 set ring_top 33.0
 set unit_side 3.6
 set trim_side 3.74
