@@ -107,7 +107,7 @@ under OTA1.
 | cmp | 28.6 x 17.6 um (503 um2) | Input pair A B B A with the tail split outside it, StrongARM and latch halves mirrored, inputs under a grounded Metal3 shield. About +1.2 mV of offset from the unequal wiring of the pair's drains (see below) |
 | phases | 85.0 x 29.9 um (2,542 um2) | One NMOS and one PMOS row joined across the gap, 24 tracks under the NMOS row, switch phases at the left edge, ch and chb on adjacent tracks of one length |
 
-The areas in brackets are signoff's layout figures in the CI run of 1d78d25 named under
+The areas in brackets are signoff's layout figures in the CI run of a5254ac named under
 Results. The n-side wiring of the array is the p-side wiring turned by 180 degrees, so
 every track has a twin of the same length and layer. `doc/integ1_layout.png` is made from the
 GDS by `layout/plot.py` (`make doc/integ1_layout.png`).
@@ -151,8 +151,8 @@ The datasheet is `doc/datasheet.md`.
 
 ## Results
 
-The figures below are from the CI run of `.ci/run` on a clean clone of 1d78d25 (52.6 min
-on eight cores, 231 CPU min, exit 0; incadc, integ1, integ2 and phases SIGNOFF PASS, cmp
+The figures below are from the CI run of `.ci/run` on a clean clone of a5254ac (60.1 min
+on eight cores, 249 CPU min, exit 0; incadc, integ1, integ2 and phases SIGNOFF PASS, cmp
 SIGNOFF OPEN). `doc/datasheet.md` lists every row at every corner. The first integrator
 (OTA1, its switches and the Cs1/Ci1 array) and the bias cell are simulated from their
 capacitance-only extraction in every bench that holds them. OTA2, sw2, the comparator and
@@ -204,25 +204,25 @@ row stands in `signoff/pending`.
 
 Each run uses one ngspice thread. The whole-circuit decks use a 1 ns step (R4 of
 `doc/design_review.rst`). The times are wall times of the run folders in the CI run above
-on a clean clone of 1d78d25, with every core busy, taken from the folders' file times.
+on a clean clone of a5254ac, with every core busy, taken from the folders' file times.
 
 | Run | Time | Conditions |
 |---|---|---|
-| `adc_fast`, one corner or mismatch sample, extracted integrator and bias | 11.9 to 12.7 min | reltol 1e-3 |
-| `adc_normal`, tt, extracted integrator and bias | 33.5 min | reltol 1e-3 |
-| `agree` (its own `adc_fast` run and the model's block benches) | 18.7 min | tt |
-| `model`, one corner | 7.7 to 8.1 min | block benches and the model |
-| `noise`, one corner | 2.6 to 2.7 min | 85 C |
-| `int1_settle`, `int2_cm`, `int_reset`, one corner each | 4.7 to 4.9, 5.3 to 5.4, 3.7 to 3.9 min | |
-| `ctrl_flow`, synthesis to routed controller | 5.7 min | the kit's OpenROAD flow |
-| incadc's planted faults, four | 14.0 min | |
-| `.ci/run` on a clean clone of 1d78d25 | 52.6 min, 231 CPU min | eight cores |
+| `adc_fast`, one corner or mismatch sample, extracted integrator and bias | 12.0 to 13.4 min | reltol 1e-3 |
+| `adc_normal`, tt, extracted integrator and bias | 36.8 min | reltol 1e-3 |
+| `agree` (its own `adc_fast` run and the model's block benches) | 20.1 min | tt |
+| `model`, one corner | 7.5 to 8.3 min | block benches and the model |
+| `noise`, one corner | 2.5 to 2.7 min | 85 C |
+| `int1_settle`, `int2_cm`, `int_reset`, one corner each | 6.0, 4.9 to 5.6, 4.0 to 4.1 min | |
+| `ctrl_flow`, synthesis to routed controller | 6.1 min | the kit's OpenROAD flow |
+| incadc's planted faults, four | 16.7 min | |
+| `.ci/run` on a clean clone of a5254ac | 60.1 min, 249 CPU min (14,828 s user, 110 s system) | eight cores |
 
 `.ci/run` misses its aims of 30 min on eight cores and 150 CPU min: `adc_normal` alone
-takes 33.5 min, and the fast-mode runs, `agree` and the planted faults run beside it. It
-stays within the 120 min limit on eight cores, but 231 CPU min on two cores would take at
-least 116 min. The time of 24 cycles of the analog core
-alone is a make target outside CI (`make sweep-timing`, recorded in
+takes 36.8 min, and the fast-mode runs, `agree` and the planted faults run beside it. It
+stays within the 120 min limit on eight cores, but 249 CPU min on two cores would take at
+least 125 min, over that limit; a two-core machine was not tried. The time of 24 cycles
+of the analog core alone is a make target outside CI (`make sweep-timing`, recorded in
 `doc/design_review.rst`).
 
 ## Running it

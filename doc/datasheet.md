@@ -126,7 +126,7 @@ given where a row has several runs at one corner (supply ramps, mismatch samples
 
 <!-- figures: written by doc/figures.py from the sign-off run's values.csv -->
 
-Run: the CI run of .ci/run on a clean clone of 1d78d25 (52.6 min on eight cores, 231 CPU min, exit 0; incadc, integ1, integ2 and phases SIGNOFF PASS, cmp SIGNOFF OPEN with its decision row in signoff/pending).
+Run: the CI run of .ci/run on a clean clone of a5254ac (60.1 min on eight cores, 249 CPU min, exit 0; incadc, integ1, integ2 and phases SIGNOFF PASS, cmp SIGNOFF OPEN with its decision row in signoff/pending).
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
